@@ -7,10 +7,10 @@ whastrip psrr testbench
 vstep   drv     0       0
 
 .control
-save v(post_out)
+save v(xdut.post_out)
 alter vdd ac = 1
 ac dec 20 1k 100meg
-let rejection = -db(v(post_out))
+let rejection = -db(v(xdut.post_out))
 let psrr_min_db = vecmin(rejection)
 echo "psrr_min_db = $&psrr_min_db"
 .endc

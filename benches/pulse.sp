@@ -7,14 +7,14 @@ whastrip pulse testbench
 vstep   drv     0       pwl(0 0 200n 0 201n {-4f*vpc})
 
 .control
-save v(post_out) vinj#branch
+save v(xdut.post_out) vinj#branch
 tran 0.1n 1.2u
 
 meas tran charge   integ vinj#branch from=150n to=300n
-meas tran baseline avg   v(post_out) from=150n to=200n
-meas tran extreme  min   v(post_out) from=200n to=400n
-meas tran t_peak   min_at v(post_out) from=200n to=400n
-meas tran rebound  max   v(post_out) from=250n to=1.2u
+meas tran baseline avg   v(xdut.post_out) from=150n to=200n
+meas tran extreme  min   v(xdut.post_out) from=200n to=400n
+meas tran t_peak   min_at v(xdut.post_out) from=200n to=400n
+meas tran rebound  max   v(xdut.post_out) from=250n to=1.2u
 
 let peaking_ns     = (t_peak - 200.5n) * 1e9
 let height_mv      = (baseline - extreme) * 1e3

@@ -16,7 +16,7 @@ vstep   drv     0       pwl(0 0 0.3u 0 0.301u {-cal*4f*vpc}
 +                       {t0+1.5u} {-(1-cal)*0.5f*vpc} {t0+1.501u} {-(1-cal)*4.5f*vpc})
 
 .control
-save v(post_out) v(hit) vinj#branch
+save v(xdut.post_out) v(hit) vinj#branch
 
 * ----------------------------------------------------------------------------
 * Threshold from a 4 fC pulse at full supply
@@ -25,8 +25,8 @@ alterparam cal = 1
 reset
 tran 0.1n 0.6u
 meas tran charge   integ vinj#branch from=0.25u to=0.5u
-meas tran baseline avg   v(post_out) from=0.2u to=0.3u
-meas tran extreme  min   v(post_out) from=0.3u to=0.5u
+meas tran baseline avg   v(xdut.post_out) from=0.2u to=0.3u
+meas tran extreme  min   v(xdut.post_out) from=0.3u to=0.5u
 let scale  = 4f / abs(charge)
 let vpcnew = 1.8e13 * scale
 let vthnew = baseline - (baseline - extreme) * scale / 4

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim.py               Threshold trim bench over mismatch samples
+# ============================================================================
+"""Trim bench.
+
+For one corner and one mismatch sample, the channel threshold is found at
+every trim code from DC runs, the gain from a 4 fC transient, and the code
+closest to 1 fC is picked. The common vth of the corner comes from the same
+channel with the mismatch switch off, at mid-code.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET_FC = 1.0
+MID_CODE = 16
+CODES = 32
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+# ----------------------------------------------------------------------------
+# Measurement helpers
+# ----------------------------------------------------------------------------
+
+def parse_figures(text, names):
+    """Return {name: float} for each name printed as 'name = number'."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"garbled value for {match.group(1)}: {line.strip()}")
+            if not math.isfinite(value):
+                raise ValueError(f"non-finite value for {match.group(1)}: {line.strip()}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def thresholds_fc(baselines_v, vth_v, offset_v, gain_v_per_fc):
+    """Threshold in charge at each code: (baseline - vth + offset) / gain."""
+    if gain_v_per_fc <= 0:
+        raise ValueError(f"gain must be positive, got {gain_v_per_fc}")
+    return [(base - vth_v + offset_v) / gain_v_per_fc for base in baselines_v]
+
+
+def pick_code(thresholds, target_fc=TARGET_FC):
+    """Trim procedure: the code whose threshold lies closest to the target."""
+    if not thresholds:
+        raise ValueError("no thresholds to pick from")
+    for value in thresholds:
+        if not math.isfinite(value):
+            raise ValueError(f"non-finite threshold {value}")
+    errors = [abs(value - target_fc) for value in thresholds]
+    return errors.index(min(errors))
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def code_params(code):
+    return "\n".join(f".param code{bit} = {(code >> bit) & 1}" for bit in range(5))
+
+
+def deck(header, netlist, root, body):
+    return "\n".join([
+        "whastrip trim bench run",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/benches/channel.inc",
+        "vstep drv 0 pwl(0 0 200n 0 201n {-4f*vpc})",
+        body,
+        ".end",
+        "",
+    ])
+
+
+GAIN_RUN = """\
+save v(xdut.post_out) vinj#branch
+tran 0.1n 400n
+meas tran charge   integ vinj#branch from=150n to=300n
+meas tran baseline avg   v(xdut.post_out) from=150n to=200n
+meas tran extreme  min   v(xdut.post_out) from=200n to=400n
+let gain_v_per_fc = (baseline - extreme) / (abs(charge) * 1e15)
+echo "gain_v_per_fc = $&gain_v_per_fc"
+echo "mid_baseline_v = $&baseline"
+"""
+
+CODE_SCAN = """\
+set index = 0
+while $index < 32
+  let b4 = floor($index / 16)
+  let b3 = floor($index / 8) - 2 * floor($index / 16)
+  let b2 = floor($index / 4) - 2 * floor($index / 8)
+  let b1 = floor($index / 2) - 2 * floor($index / 4)
+  let b0 = $index - 2 * floor($index / 2)
+  alter vt4 dc = b4 * VDD
+  alter vt3 dc = b3 * VDD
+  alter vt2 dc = b2 * VDD
+  alter vt1 dc = b1 * VDD
+  alter vt0 dc = b0 * VDD
+  op
+  echo "baseline_$index = $&v(xdut.post_out)"
+  let next = $index + 1
+  set index = "$&next"
+end
+"""
+
+TRIP_SCAN = """\
+alter vt4 dc = VDD
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+op
+let start = v(xdut.post_out) - 0.03
+let stop  = v(xdut.post_out) + 0.03
+dc vvth $&start $&stop 0.0002
+meas dc vtrip when v(hit)=0.9 rise=1
+echo "trip_vth_v = $&vtrip"
+"""
+
+
+def control(*parts):
+    return ".control\n" + "".join(parts) + ".endc"
+
+
+def run(path, text, root):
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=root,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    path.with_suffix(".log").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path.name} (exit {result.returncode})")
+    return log
+
+
+def main():
+    root = Path.cwd()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+
+    # Nominal channel: the mismatch switch off, same corner.
+    text = header.read_text()
+    nominal = work / "header_nominal.spice"
+    nominal.write_text(re.sub(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1\s*$",
+                              ".param MC_MM_SWITCH=0", text))
+    log = run(work / "nominal.sp", deck(nominal, netlist, root, control(GAIN_RUN)), root)
+    nominal_fig = parse_figures(log, ["gain_v_per_fc", "mid_baseline_v"])
+    vth = nominal_fig["mid_baseline_v"] - TARGET_FC * nominal_fig["gain_v_per_fc"]
+
+    # Sample: DC code scan, comparator trip and gain.
+    body = control(CODE_SCAN, TRIP_SCAN, GAIN_RUN).replace("VDD", f"{supply}")
+    log = run(work / "sample.sp", deck(header, netlist, root, body), root)
+    names = [f"baseline_{code}" for code in range(CODES)] + \
+            ["trip_vth_v", "gain_v_per_fc", "mid_baseline_v"]
+    fig = parse_figures(log, names)
+    baselines = [fig[f"baseline_{code}"] for code in range(CODES)]
+    offset = fig["trip_vth_v"] - baselines[MID_CODE]
+    thresholds = thresholds_fc(baselines, vth, offset, fig["gain_v_per_fc"])
+    code = pick_code(thresholds)
+
+    lsb_mv = (baselines[0] - baselines[CODES - 1]) / (CODES - 1) * 1e3
+    print(f"vth_v = {vth:.6f}")
+    print(f"gain_mv_per_fc = {fig['gain_v_per_fc'] * 1e3:.4f}")
+    print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"lsb_mv = {lsb_mv:.4f}")
+    print(f"code = {code}")
+    print(f"untrimmed_fc = {thresholds[MID_CODE] - TARGET_FC:.6f}")
+    print(f"trimmed_fc = {thresholds[code] - TARGET_FC:.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
