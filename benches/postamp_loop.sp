@@ -15,7 +15,8 @@ xb       ibias nb_pre pb_pre nb_post nb_comp pb_trim vref vdd 0 bias
 * Preamp stand-in and trim current
 * ----------------------------------------------------------------------------
 vpre     pre_dc   0        dc 0.6
-vstep    pre_src  pre_dc   dc 0 pulse(0 0 100n 1n 1n 1u 10u)
+vstep    pre_step pre_dc   dc 0 pulse(0 0 100n 1n 1n 1u 10u)
+vshape   pre_src  pre_step dc 0 exp(0 0 100n 0.5n 101n 20n)
 rpre     pre_src  pre_out  100
 idac     0        tap      dc 0
 
@@ -83,15 +84,32 @@ set tau_ns = $&tau_ns
 * Small step gain
 * ----------------------------------------------------------------------------
 alter @vstep[pulse] = [ 0 10m 100n 1n 1n 5u 10u ]
-tran 0.5n 500n
-meas tran v_early find v(post_out) at = 250n
-meas tran v_late find v(post_out) at = 400n
-let decay_ns = 150 / ln((v_early - $post_out_v) / (v_late - $post_out_v))
-let step_ext = (v_early - $post_out_v) * exp(150 / decay_ns)
-let gain = -step_ext / 10m * (1 - $tau_ns / decay_ns)
-let decay_us = decay_ns / 1e3
+tran 0.5n 600n
+meas tran step_min min v(post_out) from = 100n to = 600n
+let gain = ($post_out_v - step_min) / 10m
 echo "gain = $&gain"
-echo "decay_us = $&decay_us"
+alter @vstep[pulse] = [ 0 0 100n 1n 1n 1u 10u ]
+
+* ----------------------------------------------------------------------------
+* Preamp-like pulses
+* ----------------------------------------------------------------------------
+* 10 mV per fC with the 20 ns preamp decay
+alter @vshape[exp] = [ 0 10m 100n 0.5n 101n 20n ]
+tran 0.2n 400n
+meas tran pulse_min min v(post_out) from = 100n to = 400n
+let near_peak = pulse_min + 10u
+set near_peak = $&near_peak
+meas tran t_peak when v(post_out) = $near_peak fall = 1
+let peak_1fc_mv = 1e3 * (pulse_min - $post_out_v)
+let peaking_ns = (t_peak - 100n) * 1e9
+echo "peak_1fc_mv = $&peak_1fc_mv"
+echo "peaking_ns = $&peaking_ns"
+alter @vshape[exp] = [ 0 100m 100n 0.5n 101n 20n ]
+tran 0.2n 400n
+meas tran pulse_min min v(post_out) from = 100n to = 400n
+let peak_10fc_mv = 1e3 * (pulse_min - $post_out_v)
+echo "peak_10fc_mv = $&peak_10fc_mv"
+alter @vshape[exp] = [ 0 0 100n 0.5n 101n 20n ]
 
 * ----------------------------------------------------------------------------
 * Overload recovery
@@ -99,7 +117,7 @@ echo "decay_us = $&decay_us"
 alter @vstep[pulse] = [ 0 1 100n 1n 1n 1u 20u ]
 tran 1n 5u
 let deviation = v(post_out) - $post_out_v
-meas tran dev_start find deviation at = 1.15u
+meas tran dev_start find deviation at = 1.11u
 let opposite = -deviation * dev_start / abs(dev_start)
 meas tran ring_v max opposite from = 1.102u to = 5u
 let ring_mv = 1e3 * ring_v

@@ -68,10 +68,6 @@ def pick_code(thresholds, target_fc=TARGET_FC):
 # Decks
 # ----------------------------------------------------------------------------
 
-def code_params(code):
-    return "\n".join(f".param code{bit} = {(code >> bit) & 1}" for bit in range(5))
-
-
 def deck(header, netlist, root, body):
     return "\n".join([
         "whastrip trim bench run",

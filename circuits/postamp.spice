@@ -21,7 +21,7 @@ xcref2   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8    w=20 l=20 a
 * ----------------------------------------------------------------------------
 * tail 20 uA, W 8 L 2 copies the 5 uA diode 1:4
 xmtail   tail     nbf      vss      vss   sky130_fd_pr__nfet_01v8    w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* lvt pair near weak inversion for gm and noise, keeps the tail in saturation at vref 0.73 V
+* lvt pair near weak inversion for gm and noise, and for tail headroom at low vref
 xmin1    d1       sum      tail     vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmin2    x        vreff    tail     vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * lvt loads, regular pfets need 1.2 V of gate drive
@@ -40,10 +40,12 @@ xcm      x        post_out sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * ----------------------------------------------------------------------------
 * Coupling and feedback
 * ----------------------------------------------------------------------------
+* 295 fF and 27 fF give a charge gain near 11
 xcc      pre_out  sum      sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcf      fb       sum      sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* T network, each arm split into ten segments so that its poly capacitance is distributed
+* R1 4 MOhm, R2 and R3 1 MOhm, Reff 9 MOhm with Cf2 gives about 0.24 us
+* Each arm is split into ten segments so that its poly capacitance is distributed
 xr1_0   sum      n1_1     vss sky130_fd_pr__res_high_po_0p35 l=400
 xr1_1   n1_1     n1_2     vss sky130_fd_pr__res_high_po_0p35 l=400
 xr1_2   n1_2     n1_3     vss sky130_fd_pr__res_high_po_0p35 l=400
@@ -82,7 +84,7 @@ xr3_9   n3_9     vreff    vss sky130_fd_pr__res_high_po_0p35 l=100
 * ----------------------------------------------------------------------------
 * output low, conducts beyond about 0.6 V
 xmcdn    sum      sum      fb       vss   sky130_fd_pr__nfet_01v8    w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output high, well tied to fb
-xmcup    sum      sum      fb       fb    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output high, conducts beyond about 0.4 V, well tied to fb
+xmcup    sum      sum      fb       fb    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends postamp
