@@ -7,71 +7,170 @@
 * ----------------------------------------------------------------------------
 * Bias filter
 * ----------------------------------------------------------------------------
-* 1.5 MOhm and two pfet gates of about 3.3 pF each put the corner near 16 kHz
+* 1.5 MOhm against two pfet gates of about 3.3 pF puts the corner near 16 kHz
 xrflt   pb_trim pbf     vss     sky130_fd_pr__res_high_po_0p35 l=1400
-xcflt1  vdd     pbf     vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcflt2  vdd     pbf     vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcflt1  vdd     pbf     vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=20 ad=5.8   as=5.8   pd=40.58 ps=40.58
+xcflt2  vdd     pbf     vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=20 ad=5.8   as=5.8   pd=40.58 ps=40.58
+
+* ----------------------------------------------------------------------------
+* Local reference
+* ----------------------------------------------------------------------------
+* A unit of 1.6 nA cannot be copied from 1 uA in one step without pfets far
+* longer than the model bins allow, so the reference is divided in two steps.
+* Each step repeats one device, because the narrow units do not follow the
+* W/L ratio of a wider diode.
+
+* 1 uA copy, same W and L as the reference diode
+xmcopy  nref    pbf     vdd     vdd sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* 20:1 nfet divider, 50 nA into the local diode
+xsd0     nref    nref    vss     trimsink
+xsd1     nref    nref    vss     trimsink
+xsd2     nref    nref    vss     trimsink
+xsd3     nref    nref    vss     trimsink
+xsd4     nref    nref    vss     trimsink
+xsd5     nref    nref    vss     trimsink
+xsd6     nref    nref    vss     trimsink
+xsd7     nref    nref    vss     trimsink
+xsd8     nref    nref    vss     trimsink
+xsd9     nref    nref    vss     trimsink
+xsd10    nref    nref    vss     trimsink
+xsd11    nref    nref    vss     trimsink
+xsd12    nref    nref    vss     trimsink
+xsd13    nref    nref    vss     trimsink
+xsd14    nref    nref    vss     trimsink
+xsd15    nref    nref    vss     trimsink
+xsd16    nref    nref    vss     trimsink
+xsd17    nref    nref    vss     trimsink
+xsd18    nref    nref    vss     trimsink
+xsd19    nref    nref    vss     trimsink
+xsout   pref    nref    vss     trimsink
+
+* local diode, 32 units, so one unit carries 1.6 nA
+xpd0     pref    pref    vdd     trimunit
+xpd1     pref    pref    vdd     trimunit
+xpd2     pref    pref    vdd     trimunit
+xpd3     pref    pref    vdd     trimunit
+xpd4     pref    pref    vdd     trimunit
+xpd5     pref    pref    vdd     trimunit
+xpd6     pref    pref    vdd     trimunit
+xpd7     pref    pref    vdd     trimunit
+xpd8     pref    pref    vdd     trimunit
+xpd9     pref    pref    vdd     trimunit
+xpd10    pref    pref    vdd     trimunit
+xpd11    pref    pref    vdd     trimunit
+xpd12    pref    pref    vdd     trimunit
+xpd13    pref    pref    vdd     trimunit
+xpd14    pref    pref    vdd     trimunit
+xpd15    pref    pref    vdd     trimunit
+xpd16    pref    pref    vdd     trimunit
+xpd17    pref    pref    vdd     trimunit
+xpd18    pref    pref    vdd     trimunit
+xpd19    pref    pref    vdd     trimunit
+xpd20    pref    pref    vdd     trimunit
+xpd21    pref    pref    vdd     trimunit
+xpd22    pref    pref    vdd     trimunit
+xpd23    pref    pref    vdd     trimunit
+xpd24    pref    pref    vdd     trimunit
+xpd25    pref    pref    vdd     trimunit
+xpd26    pref    pref    vdd     trimunit
+xpd27    pref    pref    vdd     trimunit
+xpd28    pref    pref    vdd     trimunit
+xpd29    pref    pref    vdd     trimunit
+xpd30    pref    pref    vdd     trimunit
+xpd31    pref    pref    vdd     trimunit
+
+* unit gate filter, 2 MOhm and 3.3 pF, against the local diode's noise
+xrpu    pref    pgate   vss     sky130_fd_pr__res_high_po_0p35 l=2100
+xcpu    vdd     pgate   vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=20 ad=5.8   as=5.8   pd=40.58 ps=40.58
+
+* ----------------------------------------------------------------------------
+* Bit switches
+* ----------------------------------------------------------------------------
+* Each bit's units share one drain line, switched into tap by a pfet whose
+* gate is the inverted trim bit. An nfet switch would sit near vref and cut
+* off at 1.62 V.
+xinv0   en0     trim0   vdd vss trimbuf
+xinv1   en1     trim1   vdd vss trimbuf
+xinv2   en2     trim2   vdd vss trimbuf
+xinv3   en3     trim3   vdd vss trimbuf
+xinv4   en4     trim4   vdd vss trimbuf
+
+* L 0.5 keeps the off leakage far below one unit at 85 C
+xsw0    tap     en0     d0      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw1    tap     en1     d1      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw2    tap     en2     d2      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw3    tap     en3     d3      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw4    tap     en4     d4      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Weighted sources
 * ----------------------------------------------------------------------------
 * Each unit is its own instance, so every unit draws its own mismatch.
-* Bit k has 2^k units on one drain line and one nfet switch into tap. The
-* switch gate sits at the rail, so it stays on with tap near 1 V.
 
 * bit 0
-xu0_0   d0 pbf vdd vss trimunit
-xsw0    tap trim0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu0_0   d0 pgate vdd trimunit
 
 * bit 1
-xu1_0   d1 pbf vdd vss trimunit
-xu1_1   d1 pbf vdd vss trimunit
-xsw1    tap trim1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu1_0   d1 pgate vdd trimunit
+xu1_1   d1 pgate vdd trimunit
 
 * bit 2
-xu2_0   d2 pbf vdd vss trimunit
-xu2_1   d2 pbf vdd vss trimunit
-xu2_2   d2 pbf vdd vss trimunit
-xu2_3   d2 pbf vdd vss trimunit
-xsw2    tap trim2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu2_0   d2 pgate vdd trimunit
+xu2_1   d2 pgate vdd trimunit
+xu2_2   d2 pgate vdd trimunit
+xu2_3   d2 pgate vdd trimunit
 
 * bit 3
-xu3_0   d3 pbf vdd vss trimunit
-xu3_1   d3 pbf vdd vss trimunit
-xu3_2   d3 pbf vdd vss trimunit
-xu3_3   d3 pbf vdd vss trimunit
-xu3_4   d3 pbf vdd vss trimunit
-xu3_5   d3 pbf vdd vss trimunit
-xu3_6   d3 pbf vdd vss trimunit
-xu3_7   d3 pbf vdd vss trimunit
-xsw3    tap trim3 d3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xu3_0   d3 pgate vdd trimunit
+xu3_1   d3 pgate vdd trimunit
+xu3_2   d3 pgate vdd trimunit
+xu3_3   d3 pgate vdd trimunit
+xu3_4   d3 pgate vdd trimunit
+xu3_5   d3 pgate vdd trimunit
+xu3_6   d3 pgate vdd trimunit
+xu3_7   d3 pgate vdd trimunit
 
 * bit 4
-xu4_0   d4 pbf vdd vss trimunit
-xu4_1   d4 pbf vdd vss trimunit
-xu4_2   d4 pbf vdd vss trimunit
-xu4_3   d4 pbf vdd vss trimunit
-xu4_4   d4 pbf vdd vss trimunit
-xu4_5   d4 pbf vdd vss trimunit
-xu4_6   d4 pbf vdd vss trimunit
-xu4_7   d4 pbf vdd vss trimunit
-xu4_8   d4 pbf vdd vss trimunit
-xu4_9   d4 pbf vdd vss trimunit
-xu4_10  d4 pbf vdd vss trimunit
-xu4_11  d4 pbf vdd vss trimunit
-xu4_12  d4 pbf vdd vss trimunit
-xu4_13  d4 pbf vdd vss trimunit
-xu4_14  d4 pbf vdd vss trimunit
-xu4_15  d4 pbf vdd vss trimunit
-xsw4    tap trim4 d4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xu4_0   d4 pgate vdd trimunit
+xu4_1   d4 pgate vdd trimunit
+xu4_2   d4 pgate vdd trimunit
+xu4_3   d4 pgate vdd trimunit
+xu4_4   d4 pgate vdd trimunit
+xu4_5   d4 pgate vdd trimunit
+xu4_6   d4 pgate vdd trimunit
+xu4_7   d4 pgate vdd trimunit
+xu4_8   d4 pgate vdd trimunit
+xu4_9   d4 pgate vdd trimunit
+xu4_10  d4 pgate vdd trimunit
+xu4_11  d4 pgate vdd trimunit
+xu4_12  d4 pgate vdd trimunit
+xu4_13  d4 pgate vdd trimunit
+xu4_14  d4 pgate vdd trimunit
+xu4_15  d4 pgate vdd trimunit
 
 .ends trimdac
 
 * ----------------------------------------------------------------------------
 * Unit current source
 * ----------------------------------------------------------------------------
-* Two long pfets in series give a W/L of about 1/100 for a unit of a few nA.
-.subckt trimunit d pbf vdd vss
-xmu1    mid     pbf     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmu2    d       pbf     mid     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak inversion, W 0.5 L 8 for about 4 um2 of gate against mismatch
+.subckt trimunit d pgate vdd
+xmu     d       pgate   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8  ad=0.145 as=0.145 pd=1.58  ps=1.58
 .ends trimunit
+
+* ----------------------------------------------------------------------------
+* Divider unit
+* ----------------------------------------------------------------------------
+* L 4 for matching at 50 nA
+.subckt trimsink d g vss
+xmn     d       g       vss     vss sky130_fd_pr__nfet_01v8 w=1   l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+.ends trimsink
+
+* ----------------------------------------------------------------------------
+* Bit inverter
+* ----------------------------------------------------------------------------
+.subckt trimbuf out in vdd vss
+xmn     out     in      vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp     out     in      vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends trimbuf
