@@ -4,23 +4,26 @@ whastrip noise testbench
 * ============================================================================
 .include benches/channel.inc
 
-vstep   drv     0       dc 0 ac 1 pwl(0 0 200n 0 201n {-4f*vpc})
+vstep   ev      0       dc 0 ac 1
 
+* The noise analysis runs first, because its operating point can fail after a
+* transient. vthv stays at its default, far below the baseline, so the
+* comparator is held away from its trip point. The default solver is kept
+* because KLU breaks .noise.
 .control
-save v(xdut.post_out) vinj#branch
-tran 0.1n 400n
-meas tran charge   integ vinj#branch from=150n to=300n
-meas tran baseline avg   v(xdut.post_out) from=150n to=200n
-meas tran extreme  min   v(xdut.post_out) from=200n to=400n
-let volt_per_e = (baseline - extreme) / abs(charge) * 1.602177e-19
-set volt_per_e = "$&volt_per_e"
-
-* The default solver is kept because KLU breaks .noise.
 noise v(xdut.post_out) vstep dec 20 1k 1G
 setplot noise2
-let enc_e = onoise_total / $volt_per_e
 let noise_uv = onoise_total * 1e6
-echo "enc_e = $&enc_e"
+set noise_v = "$&onoise_total"
 echo "noise_uv = $&noise_uv"
+.endc
+
+* The peak response to one electron comes from the calibrated 4 fC pulse.
+.include benches/calibrate.inc
+
+.control
+let volt_per_e = $cal_gain * 1.602177e-19
+let enc_e      = $noise_v / volt_per_e
+echo "enc_e = $&enc_e"
 .endc
 .end

@@ -4,7 +4,7 @@ whastrip power testbench
 * ============================================================================
 .include benches/channel.inc
 
-vstep   drv     0       0
+vstep   ev      0       0
 
 .control
 save vdd#branch v(vdd)

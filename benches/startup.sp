@@ -3,66 +3,54 @@ whastrip startup testbench
 * startup.sp            Hit decisions after a supply ramp from zero
 * ============================================================================
 .include benches/channel.inc
+.include benches/calibrate.inc
 
 * ----------------------------------------------------------------------------
 * Charges after the blind time
 * ----------------------------------------------------------------------------
-* With ramp = 1 the check starts 50 us after the ramp ends: hit must be low
-* at t0, 0.5 fC at t0 + 0.5 us gives no hit and 4 fC at t0 + 1.5 us one.
-.param cal = 0
-.param t0  = {tramp + 50u}
-vstep   drv     0       pwl(0 0 0.3u 0 0.301u {-cal*4f*vpc}
-+                       {t0+0.5u} 0 {t0+0.501u} {-(1-cal)*0.5f*vpc}
-+                       {t0+1.5u} {-(1-cal)*0.5f*vpc} {t0+1.501u} {-(1-cal)*4.5f*vpc})
+* The check starts at t0, 50 us after the ramp ends. hit must be low at t0,
+* 0.5 fC at t0 + 0.5 us gives no hit and 4 fC at t0 + 1.5 us gives one.
+.param t0 = {tramp + 50u}
+vstep   ev      0       pwl(0 0 {t0+0.5u} 0 {t0+0.501u} {-0.5f*vpc}
++                       {t0+1.5u} {-0.5f*vpc} {t0+1.501u} {-4.5f*vpc})
 
 .control
-save v(xdut.post_out) v(hit) vinj#branch
-
-* ----------------------------------------------------------------------------
-* Threshold from a 4 fC pulse at full supply
-* ----------------------------------------------------------------------------
-alterparam cal = 1
-reset
-tran 0.1n 0.6u
-meas tran charge   integ vinj#branch from=0.25u to=0.5u
-meas tran baseline avg   v(xdut.post_out) from=0.2u to=0.3u
-meas tran extreme  min   v(xdut.post_out) from=0.3u to=0.5u
-let scale  = 4f / abs(charge)
-let vpcnew = 1.8e13 * scale
-let vthnew = baseline - (baseline - extreme) * scale / 4
-alterparam vpc  = $&vpcnew
-alterparam vthv = $&vthnew
-alterparam cal  = 0
+save v(hit) v(vdd) vinj#branch
 alterparam ramp = 1
 
 * ----------------------------------------------------------------------------
 * Ramps of 1 and 100 us
 * ----------------------------------------------------------------------------
-set errs = 0
-foreach length 1u 100u
+set total = 0
+foreach length 1e-6 100e-6
   alterparam tramp = $length
   reset
-  let t0 = $length + 50u
+  let t0    = $length + 50u
   let t_end = t0 + 2.5u
-  tran 1n $&t_end
-  meas tran hit_at_t0 find v(hit) at=$&t0
-  linearize v(hit)
-  let h    = v(hit) gt 0.9
-  let n    = length(h)
-  let rise = (h[1,n-1] - h[0,n-2]) gt 0.5
-  let dt   = time[1] - time[0]
-  let i0   = floor((t0 + 0.5u) / dt)
-  let i1   = floor((t0 + 1.5u) / dt) - 1
-  let i2   = floor((t0 + 2.5u) / dt) - 2
-  let seg  = rise[$&i0,$&i1]
-  let small_hits = mean(seg) * length(seg)
-  let seg  = rise[$&i1,$&i2]
-  let large_hits = mean(seg) * length(seg)
-  let wrong = (hit_at_t0 gt 0.9) + small_hits + abs(large_hits - 1)
-  echo "ramp $length: hit at t0 $&hit_at_t0 V, 0.5 fC hits $&small_hits, 4 fC hits $&large_hits"
-  let total = $errs + wrong
-  set errs = "$&total"
+  set t0    = "$&t0"
+  set t_end = "$&t_end"
+  tran 2n $t_end
+  let t0      = $t0
+  let t_small = t0 + 0.5u
+  let t_large = t0 + 1.5u
+  meas tran supply     avg   v(vdd)      from=$t0 to=$t_end
+  meas tran hit_at_t0  find  v(hit)      at=$t0
+  meas tran q_small    integ vinj#branch from=$&t_small to=$&t_large
+  meas tran q_large    integ vinj#branch from=$&t_large to=$t_end
+  let h     = v(hit) gt (supply / 2)
+  let n     = length(h)
+  let rise  = (h[1,n-1] - h[0,n-2]) gt 0.5
+  let edge  = time[1,n-1]
+  let small_hits = floor(mean(rise * (edge ge t_small) * (edge lt t_large)) * length(rise) + 0.5)
+  let large_hits = floor(mean(rise * (edge ge t_large)) * length(rise) + 0.5)
+  let small_fc   = -q_small * 1e15
+  let large_fc   = -q_large * 1e15
+  let wrong = (hit_at_t0 gt supply / 2) + small_hits + abs(large_hits - 1)
+  let ramp_us = $length * 1e6
+  echo "ramp $&ramp_us us: hit at t0 $&hit_at_t0 V, $&small_fc fC gives $&small_hits hits, $&large_fc fC gives $&large_hits"
+  let sum = $total + wrong
+  set total = "$&sum"
 end
-echo "errors = $errs"
+echo "errors = $total"
 .endc
 .end

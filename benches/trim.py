@@ -68,13 +68,23 @@ def pick_code(thresholds, target_fc=TARGET_FC):
 # Decks
 # ----------------------------------------------------------------------------
 
-def deck(header, netlist, root, body):
+def standard_cell(name):
+    """The kit's SPICE subcircuit of one standard cell, as text."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", library.read_text(), re.M | re.S)
+    if not match:
+        raise ValueError(f"{name} not found in {library}")
+    return match.group(0)
+
+
+def deck(header, netlist, cell, root, body):
     return "\n".join([
         "whastrip trim bench run",
         f".include {header}",
         f".include {netlist}",
+        f".include {cell}",
         f".include {root}/benches/channel.inc",
-        "vstep drv 0 pwl(0 0 200n 0 201n {-4f*vpc})",
+        "vstep ev 0 pwl(0 0 200n 0 201n {-4f*vpc})",
         body,
         ".end",
         "",
@@ -119,11 +129,22 @@ alter vt2 dc = 0
 alter vt1 dc = 0
 alter vt0 dc = 0
 op
-let start = v(xdut.post_out) - 0.03
-let stop  = v(xdut.post_out) + 0.03
-dc vvth $&start $&stop 0.0002
-meas dc vtrip when v(hit)=0.9 rise=1
-echo "trip_vth_v = $&vtrip"
+let start = v(xdut.post_out) - 0.015
+set start = "$&start"
+alterparam vthv    = $start
+alterparam vthramp = 1e4
+reset
+save v(hit) v(vth) v(xdut.post_out)
+tran 1n 3u
+meas tran t_trip    when v(hit)=HALF rise=1
+set t_trip = "$&t_trip"
+meas tran vth_trip  find v(vth)           at=$t_trip
+meas tran post_trip find v(xdut.post_out) at=$t_trip
+let trip_offset = vth_trip - post_trip
+echo "trip_offset_v = $&trip_offset"
+alterparam vthv    = 0.5
+alterparam vthramp = 0
+reset
 """
 
 
@@ -149,23 +170,28 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     supply = float(os.environ["SIGNOFF_VDD"])
 
+    # The hit load is a kit cell outside the bench's cell list.
+    cell = work / "hit_load.spice"
+    cell.write_text(standard_cell("sky130_fd_sc_hd__inv_1") + "\n")
+
     # Nominal channel: the mismatch switch off, same corner.
     text = header.read_text()
     nominal = work / "header_nominal.spice"
     nominal.write_text(re.sub(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1\s*$",
                               ".param MC_MM_SWITCH=0", text))
-    log = run(work / "nominal.sp", deck(nominal, netlist, root, control(GAIN_RUN)), root)
+    log = run(work / "nominal.sp", deck(nominal, netlist, cell, root, control(GAIN_RUN)), root)
     nominal_fig = parse_figures(log, ["gain_v_per_fc", "mid_baseline_v"])
     vth = nominal_fig["mid_baseline_v"] - TARGET_FC * nominal_fig["gain_v_per_fc"]
 
     # Sample: DC code scan, comparator trip and gain.
-    body = control(CODE_SCAN, TRIP_SCAN, GAIN_RUN).replace("VDD", f"{supply}")
-    log = run(work / "sample.sp", deck(header, netlist, root, body), root)
+    body = control(CODE_SCAN, TRIP_SCAN, GAIN_RUN)
+    body = body.replace("HALF", f"{supply / 2}").replace("VDD", f"{supply}")
+    log = run(work / "sample.sp", deck(header, netlist, cell, root, body), root)
     names = [f"baseline_{code}" for code in range(CODES)] + \
-            ["trip_vth_v", "gain_v_per_fc", "mid_baseline_v"]
+            ["trip_offset_v", "gain_v_per_fc", "mid_baseline_v"]
     fig = parse_figures(log, names)
     baselines = [fig[f"baseline_{code}"] for code in range(CODES)]
-    offset = fig["trip_vth_v"] - baselines[MID_CODE]
+    offset = fig["trip_offset_v"]
     thresholds = thresholds_fc(baselines, vth, offset, fig["gain_v_per_fc"])
     code = pick_code(thresholds)
 

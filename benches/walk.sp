@@ -3,50 +3,30 @@ whastrip walk testbench
 * walk.sp               Hit time walk from 1.25 to 10 fC
 * ============================================================================
 .include benches/channel.inc
+.include benches/calibrate.inc
 
-.param cal = 0
-vstep   drv     0       pwl(0 0 0.3u 0 0.301u {-cal*4f*vpc}
-+                       1u {-(1-cal)*1.25f*vpc} 1.001u {-(1-cal)*1.25f*vpc}
-+                       2u {-(1-cal)*1.25f*vpc} 2.001u {-(1-cal)*11.25f*vpc})
+vstep   ev      0       pwl(0 0 1.5u 0 1.501u {-1.25f*vpc} 3u {-1.25f*vpc} 3.001u {-11.25f*vpc})
 
 .control
-save v(xdut.post_out) v(hit) vinj#branch
+save v(hit) v(vdd) vinj#branch
+tran 0.05n 3.6u
+meas tran supply  avg   v(vdd)      from=1u    to=1.5u
+meas tran q_small integ vinj#branch from=1.4u  to=2.9u
+meas tran q_large integ vinj#branch from=2.9u  to=3.6u
+let half = supply / 2
+meas tran t_small when v(hit)=$&half rise=1 from=1.5u to=2.5u
+meas tran t_large when v(hit)=$&half rise=1 from=3u   to=3.5u
 
-* ----------------------------------------------------------------------------
-* Threshold from a 4 fC pulse
-* ----------------------------------------------------------------------------
-alterparam cal = 1
-reset
-tran 0.1n 0.6u
-meas tran charge   integ vinj#branch from=0.25u to=0.5u
-meas tran baseline avg   v(xdut.post_out) from=0.2u to=0.3u
-meas tran extreme  min   v(xdut.post_out) from=0.3u to=0.5u
-let scale  = 4f / abs(charge)
-let vpcnew = 1.8e13 * scale
-let vthnew = baseline - (baseline - extreme) * scale / 4
-alterparam vpc  = $&vpcnew
-alterparam vthv = $&vthnew
-alterparam cal  = 0
-reset
-
-* ----------------------------------------------------------------------------
-* Hit times
-* ----------------------------------------------------------------------------
-* The step edges are 1 ns long, so each reference is the midpoint of its edge.
-tran 0.05n 2.4u
-meas tran q_small integ vinj#branch from=0.9u to=1.5u
-meas tran q_large integ vinj#branch from=1.9u to=2.4u
-meas tran t_small when v(hit)=0.9 rise=1 from=0.9u to=1.5u
-meas tran t_large when v(hit)=0.9 rise=1 from=1.9u to=2.4u
-let small_fc    = -q_small * 1e15
-let large_fc    = -q_large * 1e15
-let delay_small = (t_small - 1.0005u) * 1e9
-let delay_large = (t_large - 2.0005u) * 1e9
-let timewalk_ns = delay_small - delay_large
+* Each reference is the 50% point of its 1 ns step edge.
+let small_fc       = -q_small * 1e15
+let large_fc       = -q_large * 1e15
+let delay_small_ns = (t_small - 1.5005u) * 1e9
+let delay_large_ns = (t_large - 3.0005u) * 1e9
+let timewalk_ns    = delay_small_ns - delay_large_ns
 echo "small_fc = $&small_fc"
 echo "large_fc = $&large_fc"
-echo "delay_small_ns = $&delay_small"
-echo "delay_large_ns = $&delay_large"
+echo "delay_small_ns = $&delay_small_ns"
+echo "delay_large_ns = $&delay_large_ns"
 echo "timewalk_ns = $&timewalk_ns"
 .endc
 .end
