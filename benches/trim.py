@@ -53,6 +53,21 @@ def thresholds_fc(baselines_v, vth_v, offset_v, gain_v_per_fc):
     return [(base - vth_v + offset_v) / gain_v_per_fc for base in baselines_v]
 
 
+def code_baselines(measured):
+    """Baseline at every code from code 0 and each bit alone.
+
+    The DAC bits are current sources into a node held by feedback, so their
+    shifts add. Code 31 is measured as well and returned as the check.
+    """
+    bits = [1 << bit for bit in range(5)]
+    missing = [code for code in [0, *bits] if code not in measured]
+    if missing:
+        raise ValueError(f"missing baselines for codes {missing}")
+    steps = [measured[weight] - measured[0] for weight in bits]
+    return [measured[0] + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+            for code in range(CODES)]
+
+
 def pick_code(thresholds, target_fc=TARGET_FC):
     """Trim procedure: the code whose threshold lies closest to the target."""
     if not thresholds:
@@ -93,18 +108,17 @@ def deck(header, netlist, cell, root, body):
 
 GAIN_RUN = """\
 save v(xdut.post_out) vinj#branch
-tran 0.1n 400n
+tran 0.2n 300n
 meas tran charge   integ vinj#branch from=150n to=300n
 meas tran baseline avg   v(xdut.post_out) from=150n to=200n
-meas tran extreme  min   v(xdut.post_out) from=200n to=400n
+meas tran extreme  min   v(xdut.post_out) from=200n to=300n
 let gain_v_per_fc = (baseline - extreme) / (abs(charge) * 1e15)
 echo "gain_v_per_fc = $&gain_v_per_fc"
 echo "mid_baseline_v = $&baseline"
 """
 
 CODE_SCAN = """\
-set index = 0
-while $index < 32
+foreach index 0 1 2 4 8 16 31
   let b4 = floor($index / 16)
   let b3 = floor($index / 8) - 2 * floor($index / 16)
   let b2 = floor($index / 4) - 2 * floor($index / 8)
@@ -117,8 +131,6 @@ while $index < 32
   alter vt0 dc = b0 * VDD
   op
   echo "baseline_$index = $&v(xdut.post_out)"
-  let next = $index + 1
-  set index = "$&next"
 end
 """
 
@@ -129,13 +141,14 @@ alter vt2 dc = 0
 alter vt1 dc = 0
 alter vt0 dc = 0
 op
-let start = v(xdut.post_out) - 0.015
+let start = v(xdut.post_out) - 0.02
 set start = "$&start"
 alterparam vthv    = $start
-alterparam vthramp = 1e4
+alterparam vthramp = 2e4
+alterparam vpc     = 0
 reset
 save v(hit) v(vth) v(xdut.post_out)
-tran 1n 3u
+tran 2n 2u
 meas tran t_trip    when v(hit)=HALF rise=1
 set t_trip = "$&t_trip"
 meas tran vth_trip  find v(vth)           at=$t_trip
@@ -144,6 +157,7 @@ let trip_offset = vth_trip - post_trip
 echo "trip_offset_v = $&trip_offset"
 alterparam vthv    = 0.5
 alterparam vthramp = 0
+alterparam vpc     = 1.8e13
 reset
 """
 
@@ -183,14 +197,16 @@ def main():
     nominal_fig = parse_figures(log, ["gain_v_per_fc", "mid_baseline_v"])
     vth = nominal_fig["mid_baseline_v"] - TARGET_FC * nominal_fig["gain_v_per_fc"]
 
-    # Sample: DC code scan, comparator trip and gain.
+    # Sample: DC runs at code 0, each bit and code 31, comparator trip, gain.
     body = control(CODE_SCAN, TRIP_SCAN, GAIN_RUN)
     body = body.replace("HALF", f"{supply / 2}").replace("VDD", f"{supply}")
     log = run(work / "sample.sp", deck(header, netlist, cell, root, body), root)
-    names = [f"baseline_{code}" for code in range(CODES)] + \
+    scanned = [0, 1, 2, 4, 8, 16, 31]
+    names = [f"baseline_{code}" for code in scanned] + \
             ["trip_offset_v", "gain_v_per_fc", "mid_baseline_v"]
     fig = parse_figures(log, names)
-    baselines = [fig[f"baseline_{code}"] for code in range(CODES)]
+    baselines = code_baselines({code: fig[f"baseline_{code}"] for code in scanned})
+    superposition_mv = (baselines[CODES - 1] - fig[f"baseline_{CODES - 1}"]) * 1e3
     offset = fig["trip_offset_v"]
     thresholds = thresholds_fc(baselines, vth, offset, fig["gain_v_per_fc"])
     code = pick_code(thresholds)
@@ -200,6 +216,7 @@ def main():
     print(f"gain_mv_per_fc = {fig['gain_v_per_fc'] * 1e3:.4f}")
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"lsb_mv = {lsb_mv:.4f}")
+    print(f"superposition_error_mv = {superposition_mv:.4f}")
     print(f"code = {code}")
     print(f"untrimmed_fc = {thresholds[MID_CODE] - TARGET_FC:.6f}")
     print(f"trimmed_fc = {thresholds[code] - TARGET_FC:.6f}")

@@ -32,28 +32,28 @@ xmbn3    nc       nc       vss      vss   sky130_fd_pr__nfet_01v8     w=2     l=
 * ----------------------------------------------------------------------------
 * Folded-cascode OTA
 * ----------------------------------------------------------------------------
-* tail near 4 x I_post
-xmtail   tail     nbf      vss      vss   sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail near 6 x I_post, sets tau2 with the load capacitor
+xmtail   tail     nbf      vss      vss   sky130_fd_pr__nfet_01v8     w=12    l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58
 * lvt pair near weak inversion, W L 40 for offset
 xmin1    d1       sum      tail     vss   sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmin2    d2       vreff    tail     vss   sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
-* sources 4:1 off the reference, 50% above the pair current
-xmsrc1   d1       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=20    l=2    ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmsrc2   d2       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=20    l=2    ad=5.8 as=5.8 pd=40.58 ps=40.58
+* sources 6:1 off the reference, twice the pair's half current
+xmsrc1   d1       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=30    l=2    ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsrc2   d2       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=30    l=2    ad=8.7 as=8.7 pd=60.58 ps=60.58
 * output on the sum side, so the pulse is inverting
 xmpc1    post_out pc       d1       vdd   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpc2    mir      pc       d2       vdd   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc1    post_out nc       s1       vss   sky130_fd_pr__nfet_01v8     w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnc2    mir      nc       s2       vss   sky130_fd_pr__nfet_01v8     w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wide sinks so they stay saturated below 0.15 V
-xmsink1  s1       mir      vss      vss   sky130_fd_pr__nfet_01v8     w=10    l=2    ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsink2  s2       mir      vss      vss   sky130_fd_pr__nfet_01v8     w=10    l=2    ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsink1  s1       mir      vss      vss   sky130_fd_pr__nfet_01v8     w=15    l=2    ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmsink2  s2       mir      vss      vss   sky130_fd_pr__nfet_01v8     w=15    l=2    ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * ----------------------------------------------------------------------------
 * Load capacitor
 * ----------------------------------------------------------------------------
 * MOS load capacitor, oxide holds over the corners
-xcl      vss      post_out vss      vss   sky130_fd_pr__nfet_01v8_lvt w=2.5   l=2.5  ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcl      vss      post_out vss      vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1.4  ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * ----------------------------------------------------------------------------
 * Coupling and feedback

@@ -66,6 +66,33 @@ def test_thresholds_rejects_bad_gain():
 
 
 # ----------------------------------------------------------------------------
+# Baselines at every code
+# ----------------------------------------------------------------------------
+
+def test_code_baselines_known_answer():
+    # bit k lowers the baseline by 2^k mV, exactly
+    measured = {0: 1.0, 1: 0.999, 2: 0.998, 4: 0.996, 8: 0.992, 16: 0.984, 31: 0.969}
+    values = trim.code_baselines(measured)
+    assert len(values) == 32
+    for code in range(32):
+        assert values[code] == pytest.approx(1.0 - 1e-3 * code, abs=1e-12)
+
+
+def test_code_baselines_unequal_bits():
+    # an oversized MSB shows at code 16 and above, not below
+    measured = {0: 1.0, 1: 0.999, 2: 0.998, 4: 0.996, 8: 0.992, 16: 0.980, 31: 0.965}
+    values = trim.code_baselines(measured)
+    assert values[15] == pytest.approx(0.985, abs=1e-12)
+    assert values[16] == pytest.approx(0.980, abs=1e-12)
+    assert values[17] == pytest.approx(0.979, abs=1e-12)
+
+
+def test_code_baselines_missing_bit_fails():
+    with pytest.raises(ValueError):
+        trim.code_baselines({0: 1.0, 1: 0.999, 2: 0.998, 8: 0.992, 16: 0.984})
+
+
+# ----------------------------------------------------------------------------
 # Log parsing
 # ----------------------------------------------------------------------------
 
