@@ -6,7 +6,7 @@
 save v(xdut.post_out) vinj#branch
 alterparam calon = 1
 reset
-tran 0.1n 0.8u
+tran 0.5n 0.8u
 meas tran cal_charge   integ vinj#branch      from=0.25u to=0.8u
 meas tran cal_baseline avg   v(xdut.post_out) from=0.2u  to=0.3u
 meas tran cal_extreme  min   v(xdut.post_out) from=0.3u  to=0.6u

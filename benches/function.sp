@@ -25,7 +25,7 @@ vstep   ev      0       pwl(0 0    2.5u 0    2.501u {s1}
 
 .control
 save v(hit) v(vdd) vinj#branch
-tran 0.2n 8.5u
+tran 1n 8.5u
 meas tran supply avg v(vdd) from=1u to=2u
 
 * ----------------------------------------------------------------------------

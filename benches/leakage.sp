@@ -13,7 +13,7 @@ save v(xdut.post_out) v(xdut.pre_out) vinj#branch
 * ----------------------------------------------------------------------------
 * Without leakage
 * ----------------------------------------------------------------------------
-tran 0.1n 1.6u
+tran 0.5n 1.6u
 meas tran charge   integ vinj#branch      from=0.95u to=1.6u
 meas tran baseline avg   v(xdut.post_out) from=0.8u  to=1u
 meas tran extreme  min   v(xdut.post_out) from=1u    to=1.3u
@@ -26,7 +26,7 @@ set gain_clean = "$&gain"
 * ----------------------------------------------------------------------------
 alterparam ileak = 1u
 reset
-tran 0.1n 1.6u
+tran 0.5n 1.6u
 meas tran charge    integ vinj#branch      from=0.95u to=1.6u
 meas tran baseline  avg   v(xdut.post_out) from=0.8u  to=1u
 meas tran extreme   min   v(xdut.post_out) from=1u    to=1.3u

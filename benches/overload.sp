@@ -30,7 +30,7 @@ save v(hit) v(vdd) vbig#branch vinj#branch
 * 40 fC keeps the input linear, so the integral gives the capacitor alone.
 alterparam big = 0.01
 reset
-tran 0.1n 1.6u
+tran 0.5n 1.6u
 meas tran q_test integ vbig#branch from=0.95u to=1.6u
 let vpcl_new = 6.6e11 * 0.04p / abs(q_test)
 set vpcl = "$&vpcl_new"
@@ -52,7 +52,7 @@ foreach delay_now 2.5e-6 2e-6 1.5e-6 1e-6 0.5e-6
   reset
   let t_end = 1.4u + $delay_now
   set t_end = "$&t_end"
-  tran 0.5n $t_end
+  tran 1n $t_end
   let t_pulse = 1u + $delay_now
   let before  = t_pulse - 5n
   set before  = "$&before"

@@ -9,7 +9,7 @@ vstep   ev      0       pwl(0 0 1u 0 1.001u {-4f*vpc})
 
 .control
 save v(xdut.post_out) vinj#branch
-tran 0.1n 3u
+tran 0.2n 3u
 
 meas tran charge   integ  vinj#branch      from=0.95u to=2u
 meas tran baseline avg    v(xdut.post_out) from=0.8u  to=1u

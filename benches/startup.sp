@@ -29,7 +29,7 @@ foreach length 1e-6 100e-6
   let t_end = t0 + 2.5u
   set t0    = "$&t0"
   set t_end = "$&t_end"
-  tran 2n $t_end
+  tran 10n $t_end
   let t0      = $t0
   let t_small = t0 + 0.5u
   let t_large = t0 + 1.5u

@@ -108,7 +108,7 @@ def deck(header, netlist, cell, root, body):
 
 GAIN_RUN = """\
 save v(xdut.post_out) vinj#branch
-tran 0.2n 300n
+tran 0.5n 300n
 meas tran charge   integ vinj#branch from=150n to=300n
 meas tran baseline avg   v(xdut.post_out) from=150n to=200n
 meas tran extreme  min   v(xdut.post_out) from=200n to=300n

@@ -9,7 +9,7 @@ vstep   ev      0       pwl(0 0 1.5u 0 1.501u {-1.25f*vpc} 3u {-1.25f*vpc} 3.001
 
 .control
 save v(hit) v(vdd) vinj#branch
-tran 0.05n 3.6u
+tran 0.2n 3.6u
 meas tran supply  avg   v(vdd)      from=1u    to=1.5u
 meas tran q_small integ vinj#branch from=1.4u  to=2.9u
 meas tran q_large integ vinj#branch from=2.9u  to=3.6u

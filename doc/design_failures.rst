@@ -1,0 +1,147 @@
+===========================
+whastrip design failures
+===========================
+
+Each failure met on the way is kept here with its cause and fix. Figures are
+from the schematic unless a section says otherwise.
+
+1 Channel benches
+=================
+
+1.1 Calibration pulse ramped between events
+-------------------------------------------
+
+The first staircases listed a new level only at the next edge, so the source
+ramped over the whole interval. The 4 fC calibration pulse lost 17 to 25% of
+its charge, and the 1.25 fC walk pulse became a 0.7 us ramp that never gave a
+hit. Every step now lists both of its corners, and every bench event starts
+after the calibration window.
+
+1.2 Injected charge followed the MIM corner
+-------------------------------------------
+
+A fixed step gave 3.27 fC at ff_cold and 4.41 fC at ss for a nominal 4 fC,
+and 3.29 pC for the 4 pC overload. ``benches/calibrate.inc`` now runs a 4 fC
+step first, scales the step from the integral of the injection current and
+sets the 1 fC threshold from the same pulse. The overload bench scales its
+own capacitor with a 40 fC step in the same way. Every bench prints its
+charge, and the pulse bench printed 4.000 fC at tt.
+
+1.3 Noise analysis after a transient
+------------------------------------
+
+The .noise that followed the gain transient did not converge at any corner.
+The noise bench now runs .noise first with the threshold far below the
+baseline, and takes the gain from the calibration pulse afterwards. A
+``save`` of one node before the .noise also left the analysis without data,
+so the bench saves nothing before it.
+
+1.4 Values lost at the next analysis
+------------------------------------
+
+The start-up bench and the first rewrite of the overload bench kept their
+loop state in ``let`` vectors, which vanish at the next ``tran``. Both now
+carry their state in ``set`` variables and loop with ``foreach``.
+
+1.5 Overload bench measured pile-up
+-----------------------------------
+
+A 4 fC train every 100 ns moved the AC-coupled baseline by about 0.15 V, so
+no pulse reached the threshold even after recovery, and the bench then
+printed the end of the train. The bench now places one 4 fC pulse per run at
+delays of 0.5 to 2.5 us, and prints no recovery when no delay passes.
+
+1.6 Hit counts not whole numbers
+--------------------------------
+
+A hit count formed as the mean of an edge vector times its length printed
+5.55e-16 in one mismatch sample of the comparator bench, which would fail a
+row with a limit of zero. Every count is now rounded to a whole number.
+
+1.7 Trim decks without the standard cell
+----------------------------------------
+
+The trim bench's own decks did not include sky130_fd_sc_hd__inv_1, so every
+sample failed. The bench now copies the cell's subcircuit from the PDK into
+its run folder.
+
+1.8 Trim comparator scan took minutes
+-------------------------------------
+
+With signoff's start-up file (``ngbehavior=hsa``), a 300-point DC sweep of
+vth took 2.6 minutes a sample, against 2 s without that setting. The trip
+point now comes from a slow transient ramp of vth (20 mV/us, about 0.1 mV of
+lag), and the 32 code baselines from seven DC runs (code 0, each bit and
+code 31) by superposition of the bit currents. Code 31 is also measured and
+the superposition error is printed. A sample now takes about 20 s.
+
+1.9 Test pulse inside the trip scan
+-----------------------------------
+
+The first ramped trip scan kept the 4 fC test step of the gain run, so the
+comparator tripped on the pulse at 0.2 us and every sample read an offset
+near 29 mV. The scan now sets the step to zero.
+
+2 Blocks
+========
+
+2.1 Trim DAC scale
+------------------
+
+The first unit (two pfets W 0.42 L 20 in series) gave about 30 nA into
+R2 = 1 MOhm, which pulled the baseline to 0.43 V at tt. A second attempt
+copied the 1 uA reference 1:16 and then 32:1 by W/L, and gave 16.8 nA a unit,
+ten times too much, because the narrow W 0.5 pfets do not follow the W/L of
+the wider devices. The DAC now divides in two steps, each made of repeated
+identical devices (a 20:1 nfet divider and a 32-unit local diode), and gives
+1.56 to 1.65 nA a unit over the four corners (trimdac_dc bench).
+
+2.2 Trim unit outside its model bin
+-----------------------------------
+
+pfet_01v8 at W 0.42 L 20 has Pclm below zero at the ss corner, which the
+start-up file hides. No device of the DAC is now longer than L 8 at narrow
+width, and its deck ran at ss_cold and ss_hot with the model check on
+without a fatal message.
+
+2.3 nfet trim switches cut off
+------------------------------
+
+The switches were nfets with the gate at vdd and the source near vref. At
+1.62 V the whole code moved the baseline by under 5 mV. The switches are now
+pfets, driven by one inverter per bit.
+
+2.4 Comparator input pair in triode
+-----------------------------------
+
+Regular pfet diode loads needed about 1.2 V at 10 uA, so at 1.62 V the
+pair's drains sat near 0.33 V with the gates near 1.1 V. The loads are now
+lvt pfets, and the comparator bench prints the pair's drain and tail margins
+for inputs from 0.80 to 1.11 V.
+
+2.5 Channel vref spread
+-----------------------
+
+vref was 5 uA through small mirrors into a resistor and varied by 38 mV rms
+over 16 samples. It is now the Vgs of a large nfet plus a resistor ratio
+times a PTAT dVgs of large weak-inversion devices, and varied by 1.05 mV rms
+over 16 samples at tt (bias_dc bench).
+
+2.6 Postamp time constant followed the corners
+----------------------------------------------
+
+With a MIM Miller capacitor and a fixed current, the peaking time spanned
+16.7 ns at ff_cold to 31.8 ns at ss_hot. The postamp is now a single-stage
+folded-cascode OTA whose dominant pole is an nfet gate capacitance at its
+output, biased by a current that rises with temperature. Its closed-loop
+time constant then spanned 11.1 to 14.0 ns, too long, and the channel peaked
+at 27.75 ns at ss_hot. A larger tail current and a smaller load capacitor
+brought the postamp to 5.9 to 7.6 ns (postamp_loop bench) and the channel
+to 17.95 ns at ff_cold and 24.35 ns at ss_hot (pulse bench).
+
+2.7 Regular pfets in the postamp at ss_cold
+-------------------------------------------
+
+The regular pfet diodes of the first folded-cascode cut needed about 1.3 V of
+gate drive at ss_cold, and the OTA stopped working at 1.62 V. All its pfets
+are now lvt devices.
