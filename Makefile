@@ -7,7 +7,7 @@ CONFIG ?= signoff/whastrip.toml
 BENCH  ?= pulse
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff bench pending clean
+.PHONY: setup test pytest signoff bench block pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,9 @@ signoff:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+block:
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -22,7 +22,7 @@ vover   drvbig  0       pwl(0 0 1u 0 1.001u {-4p*vpcl*big})
 vstep   ev      0       pwl(0 0 {1u+delay} 0 {1.001u+delay} {-4f*vpc})
 
 .control
-save v(hit) v(vdd) vbig#branch vinj#branch
+save v(hit) v(vdd) v(xdut.post_out) vbig#branch vinj#branch
 
 * ----------------------------------------------------------------------------
 * Overload charge scale
@@ -43,7 +43,9 @@ alterparam big  = 1
 * A delay passes when hit is low just before the test pulse and the pulse
 * gives exactly one hit edge. The recovery is the shortest delay from which
 * every longer one passes. The longest run also counts the hits of the
-* overload itself, which must be exactly one.
+* overload itself, which must be exactly one, and the deepest swing of
+* post_out below its baseline between 1.5 us after the overload and the
+* pulse, zero when it stays above.
 set recovery = 0
 set unbroken = 1
 set first = 1
@@ -76,6 +78,11 @@ foreach delay_now 2.5e-6 2e-6 1.5e-6 1e-6 0.5e-6
     let overload_hits = floor(mean(rise * over) * length(rise) + 0.5)
     echo "overload_pc = $&overload_pc"
     echo "overload_hits = $&overload_hits"
+    meas tran base_before avg v(xdut.post_out) from=0.5u to=0.9u
+    meas tran late_low    min v(xdut.post_out) from=2.5u to=$before
+    let below   = base_before - late_low
+    let ring_mv = 1e3 * (below + abs(below)) / 2
+    echo "ring_mv = $&ring_mv"
     set first = 0
   end
   if passed

@@ -145,3 +145,15 @@ to 17.95 ns at ff_cold and 24.35 ns at ss_hot (pulse bench).
 The regular pfet diodes of the first folded-cascode cut needed about 1.3 V of
 gate drive at ss_cold, and the OTA stopped working at 1.62 V. All its pfets
 are now lvt devices.
+
+2.8 Postamp dip after a fast overload step
+------------------------------------------
+
+In the postamp_loop bench, the preamp stand-in returns from the rail with a
+1 ns, 1 V fall. The postamp then swings 200 to 270 mV below its baseline and
+needs 1.3 to over 3 us to settle within 2 mV. The fall couples through Cf2
+before the OTA responds, and the clamps leave Cf2 charged. In the channel,
+the preamp returns from an overload far more slowly, and the overload bench
+found post_out above its baseline from 1.5 us after 4 pC on, with recovery
+within 1.0 to 1.5 us at every corner. The block bench figure stays as
+printed, because a faster preamp would meet it.

@@ -39,6 +39,15 @@ For tau1 = 20 ns and tau2 = 10 ns without the rise, the classic result
 tp = tau1 tau2 / (tau1 - tau2) ln(tau1 / tau2) = 13.9 ns, and the rise adds
 about 5.5 ns.
 
+The channel came out slower than this model. With the folded-cascode postamp
+of section 4 at tau2 = 12.8 ns (tt), the pulse bench gave 23.95 ns at tt and
+27.75 ns at ss_hot on the schematic. A 1.5 times larger tail current and a
+smaller load capacitor took tau2 to 5.9 ns (ff_cold) to 7.6 ns (ss_hot)
+(postamp_loop bench), and the pulse bench then gave 17.95 ns at ff_cold and
+24.35 ns at ss_hot. The preamp rise, which the model puts at 5 ns, is the
+term that the model underestimates most. The span ratio of 1.36 stays well
+inside 25/15, and the remaining margin at ss_hot is 0.65 ns.
+
 2 Postamp gain
 ==============
 
@@ -61,3 +70,70 @@ reference. The effective resistance is R1 + R2 + R1 R2 / R3 and each arm
 stays short. The DC gain for the op-amp offset is 1 + R2/R3, so R2/R3 is
 kept at or below 2. The trim DAC current enters the tap, where it moves the
 baseline by I x R2.
+
+4 Postamp time constant
+=======================
+
+The postamp is a single-stage folded-cascode OTA. Its dominant pole is the
+gate capacitance of an lvt nfet at the output, so tau2 = C / (beta gm), with
+beta = Cf2 / (Cc + Cf2 + Cin), a ratio of MIM capacitors that holds over the
+corners. The oxide capacitance barely moves with the corners, unlike a MIM
+capacitor (about 11%). The input pair works near weak inversion, where
+gm = I / (n kT/q), and its current I_post rises with temperature, because
+the bias block makes it from a dVgs across a res_high_po. A fixed current
+would let gm fall by 16% at 85 C and rise by 20% at -30 C. I_post rises by
+24% from -30 to 85 C (bias_dc bench, tt), about half of a true PTAT, because
+the reference diode carries the fixed ibias. The resistor corner enters as
+1/R, and the wiring and junction capacitance of the output is not oxide, so
+tau2 still moves by about 12% each way (section 1), above the 8% of the rule.
+
+5 Reference and bias
+====================
+
+vref is the Vgs of a large nfet (W 4 L 14) near its zero-temperature-
+coefficient density, plus a PTAT term of about 0.22 V, set as a ratio of
+identical resistors times the dVgs of two weak-inversion nfet banks with an
+area ratio of 3. Neither term follows the absolute resistor corner or vdd.
+Only the PTAT term passes a mirror, so mirror mismatch reaches vref scaled
+by 0.22 V. The following table gives the bias_dc bench figures on the
+schematic.
+
+=========  ==========  ==========  ================
+Corner     vref, V     I_post, uA  vref PSRR 1 kHz
+=========  ==========  ==========  ================
+tt         0.950       4.96        48.6 dB
+ss_cold    0.940       4.01        46.7 dB
+ss_hot     0.987       4.99        39.9 dB
+ff_cold    0.918       4.95        51.4 dB
+=========  ==========  ==========  ================
+
+Over 16 fixed-seed mismatch samples at tt, vref varied by 1.05 mV rms. The
+pb_pre diode (pfet W 4 L 2 at 10 uA) needs 1.46 V of gate drive at ss_cold
+and 1.62 V, so its sink gives 9.17 uA there and the preamp load runs about
+8% low at that corner.
+
+6 Trim DAC
+==========
+
+One LSB at post_out is I_unit x R2, with R2 = 1 MOhm, so the unit is 1.6 nA.
+The 1 uA reference is copied once at the same W and L as the bias block's
+diode, divided 20:1 by a bank of 20 identical nfets, and fed into a local
+pfet diode of 32 units. A unit is therefore 1/640 of the reference, whatever
+the narrow-width behaviour of the pfets. The trimdac_dc bench gave
+1.63 nA (tt), 1.56 nA (ss_cold), 1.61 nA (ss_hot) and 1.65 nA (ff_cold) per
+unit, and 49.7 nA at code 31 at ss_hot. Each bit switches its units into tap
+through a pfet, because tap sits near vref, where an nfet switch with its
+gate at 1.62 V would be cut off.
+
+7 Comparator
+============
+
+The input pair is an lvt nfet pair in weak inversion on a 15 uA tail, loaded
+by lvt pfet diodes, so the pair's drains sit above the inputs at 1.62 V. The
+comparator bench found the pair saturated for inputs of 0.80 to 1.11 V at
+ss_cold, ss_hot and ff_cold, with 189 mV of drain margin at worst (ss_cold,
+1.11 V). The hysteresis current is switched in by hit, so only the release
+moves (3.4 mV at tt). The bench gave 2.0 to 2.4 ns between 10 mV and 350 mV
+of overdrive over the corners, against the 3.5 ns budget at ss_hot. The
+comparator's offset is 4.1 mV rms over 16 samples at tt, above its 3 mV
+share, because the kit's lvt pfets match poorly.

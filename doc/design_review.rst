@@ -46,14 +46,16 @@ The power bench (power) includes the ibias term.
 2 Second review of the plan
 ===========================
 
-One case of a second reading of the plan held for it.
+One case of a second reading of the plan held for it. In the channel, the
+overload bench finds post_out above its baseline from 1.5 to 2.5 us after
+4 pC at every corner, so the project's row overload_ringing reads 0 mV.
 
 ====  ==================================  ========  ====================================  ======================================
 Item  Failing case                        Severity  Fix                                   Covered by
 ====  ==================================  ========  ====================================  ======================================
-P1    Rf2 near 10 MOhm in one narrow      major     Rf2 is a T network. Each arm is ten   postamp_loop bench (dip_mv,
-      resistor carries about 0.25 pF                series segments, each with its own    settle_us), overload bench
-      spread along it. The baseline then            substrate capacitance, so the         (overload_recovery)
+P1    Rf2 near 10 MOhm in one narrow      major     Rf2 is a T network. Each arm is ten   overload bench (overload_ringing,
+      resistor carries about 0.25 pF                series segments, each with its own    a row of the project, and
+      spread along it. The baseline then            substrate capacitance, so the         overload_recovery)
       rings after an overload, which a              spread capacitance is simulated.
       lumped schematic hides.
 ====  ==================================  ========  ====================================  ======================================
@@ -96,6 +98,7 @@ L12   nfet trim switches cut off at the   blocker   pfet switches driven by an i
       ss corners.                                   per bit                               trim bench (lsb_mv)
 L13   Comparator input pair in triode     blocker   lvt pfet loads, input window checked  comparator bench (input window
       at the ss corners.                            at 0.80 to 1.11 V                     figures), function_corners
-L14   The T network's tap pulled the      blocker   Stronger clamps and a tap that        postamp_loop bench (dip_mv,
-      baseline down after an overload.              settles faster than Rf2 Cf2           settle_us), overload bench
+L14   The T network's tap pulled the      blocker   Wider lvt clamps (W 2 and W 4, L      overload bench (overload_recovery,
+      baseline down after an overload.              0.5) in both directions, so Cc        overload_ringing), postamp_loop
+                                                    recharges through them                bench (dip_mv)
 ====  ==================================  ========  ====================================  ======================================
