@@ -101,8 +101,10 @@ identical devices (a 20:1 nfet divider and a 32-unit local diode), and gives
 
 pfet_01v8 at W 0.42 L 20 has Pclm below zero at the ss corner, which the
 start-up file hides. No device of the DAC is now longer than L 8 at narrow
-width, and its deck ran at ss_cold and ss_hot with the model check on
-without a fatal message.
+width. Each block's bench deck (trimdac_dc, bias_dc, comparator,
+postamp_loop and preamp_loop) was rerun once at ss_cold, ss_hot and ff_cold
+with the model check on, and printed no fatal message. The kit's own
+warnings (Eta0, Pdibl1 and A2 out of range) remain.
 
 2.3 nfet trim switches cut off
 ------------------------------
