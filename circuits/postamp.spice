@@ -102,7 +102,9 @@ xr3_9    n3_9     vreff    vss   sky130_fd_pr__res_high_po_0p35 l=50
 * ----------------------------------------------------------------------------
 * output low, body effect keeps it off inside the 10 fC range
 xmcdn    sum      sum      fb       vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-* output high, own well tied to fb
-xmcup    sum      sum      fb       fb    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output high, own well tied to fb. W/L 0.5 keeps its subthreshold current
+* small at +190 mV (4 fC of the other sign) at ff, 1.62 V, 85 C, where a
+* W 4 L 0.5 device clamped the pulse and left a false hit.
+xmcup    sum      sum      fb       fb    sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends postamp

@@ -159,3 +159,34 @@ the preamp returns from an overload far more slowly, and the overload bench
 found post_out above its baseline from 1.5 us after 4 pC on, with recovery
 within 1.0 to 1.5 us at every corner. The block bench figure stays as
 printed, because a faster preamp would meet it.
+
+2.9 Up clamp inside the signal range at ff, 1.62 V, 85 C
+---------------------------------------------------------
+
+At the crossing corner ff_hot_low (fast transistors, 1.62 V, 85 C, nominal
+R and C), the function bench counted a hit for 4 fC of the other sign. The
+lvt pfet that clamps the postamp output upward conducted within the +190 mV
+pulse, charged Cf2, and the output then fell 67 mV below its baseline, past
+the 1 fC threshold. The clamp is now a regular-Vt pfet, and the function
+bench at ff_hot_low gave 0 errors (``signoff sim benches/crossings.toml
+function --corner ff_hot_low``). The recorded crossing log
+(``doc/runs/crossings.log``) was made before this change and still shows
+the failure.
+
+3 Supply rejection
+==================
+
+The supply rejection at post_out is a stretch row. The channel reaches 59 dB
+at 1 kHz but about 0 dB between 10 and 30 MHz (psrr bench, every corner).
+One attempt is recorded so far.
+
+Attempt 1 put an lvt pfet cascode with a gate that follows vdd under the
+preamp load, on the view that supply ripple reached pre_out through the
+load's output resistance. In a scratch copy of the channel it changed the
+worst figure from -1.1 to 2.8 dB at tt and to 3.0 dB at ss_cold, so the
+change was not kept. An ac run of every node then showed pre_out at -57 dB
+at 100 kHz while post_out was at -23 dB, and post_out rising by 20 dB per
+decade from about 10 kHz. That is the postamp's noise gain (1 + Zf / Zc,
+from 1 to Cc / Cf2), so the supply enters as an error at the postamp input
+or at its output node (the pfet cascode's gate and well follow vdd), not
+through pre_out. The next attempt is in the postamp.

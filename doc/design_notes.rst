@@ -137,3 +137,25 @@ moves (3.4 mV at tt). The bench gave 2.0 to 2.4 ns between 10 mV and 350 mV
 of overdrive over the corners, against the 3.5 ns budget at ss_hot. The
 comparator's offset is 4.1 mV rms over 16 samples at tt, above its 3 mV
 share, because the kit's lvt pfets match poorly.
+
+8 Noise against the budget
+==========================
+
+The noise bench gave 838 e at tt and 904 e at ss_hot on the schematic
+(signoff run), against the plan's 640 e and 770 e. The row's limit of 1000 e
+is met at every corner with 96 e of margin at ss_hot. The excess over the
+plan has not been split by source yet, and the model bench will do so. Note
+that the faster postamp (section 1) widens the noise bandwidth, and that the
+preamp load mirror runs about 8% low at ss_cold (section 5).
+
+9 Corner crossings
+==================
+
+The sign-off corners pair slow transistors with high R and C and fast ones
+with low R and C. ``make crossings`` runs the block benches and the pulse and
+function benches at four more corners: ff at 1.62 V and 85 C, ss at -30 C
+and at 85 C with low R and C, and ff at -30 C with high R and C. Its log is
+in ``doc/runs/crossings.log``. Every row held there except the function
+bench at ff, 1.62 V, 85 C, which led to the clamp change described in the
+design failures (section 2.9). The peaking time spanned 18.5 to 21.8 ns
+over the crossings.

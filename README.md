@@ -43,4 +43,4 @@ The project needs the sign-off command `signoff`, with ngspice 45 and the SKY130
     make setup     # installs the Python packages (numpy, scipy, matplotlib, pytest)
     make test      # pytest, signoff/pending, then signoff run on each configuration
 
-`make test` is the test command that CI (`.ci/run`) calls. While designing, `make bench BENCH=pulse CORNER=tt` runs one channel bench at one corner, and `make block BENCH=bias_dc CORNER=tt` one block bench (bias_dc, trimdac_dc, comparator, postamp_loop).
+`make test` is the test command that CI (`.ci/run`) calls. `make crossings` runs the block benches and the pulse and function benches at corners that cross the transistor, passive and supply corners, outside CI, and records its output in `doc/runs/crossings.log`. While designing, `make bench BENCH=pulse CORNER=tt` runs one channel bench at one corner, and `make block BENCH=bias_dc CORNER=tt` one block bench (bias_dc, trimdac_dc, comparator, postamp_loop).
