@@ -165,13 +165,19 @@ printed, because a faster preamp would meet it.
 
 At the crossing corner ff_hot_low (fast transistors, 1.62 V, 85 C, nominal
 R and C), the function bench counted a hit for 4 fC of the other sign. The
-lvt pfet that clamps the postamp output upward conducted within the +190 mV
-pulse, charged Cf2, and the output then fell 67 mV below its baseline, past
-the 1 fC threshold. The clamp is now a regular-Vt pfet, and the function
-bench at ff_hot_low gave 0 errors (``signoff sim benches/crossings.toml
-function --corner ff_hot_low``). The recorded crossing log
-(``doc/runs/crossings.log``) was made before this change and still shows
-the failure.
+lvt pfet (W 4 L 0.5) that clamps the postamp output upward conducted within
+the +190 mV pulse, charged Cf2, and the output then fell 67 mV below its
+baseline, past the 1 fC threshold.
+
+A regular-Vt pfet of the same size removed the false hit, but then the
+clamp let go so late after a 4 pC overload that no delay up to 2.5 us gave
+a hit at ss_cold and ss_hot (signoff run). The clamp is now an lvt pfet of
+W 1 L 2, a sixteenth of the first W/L. At ff_hot_low the 4 fC pulse of the
+other sign then undershoots by 24 mV, and the function bench gives 0
+errors. The recovery after 4 pC is 2.0 us at ss_cold and ss_hot and 1.5 us
+at tt (signoff run), against 1.5 us and 1.0 us with the first clamp. The
+smaller clamp also loads the feedback less, and the peaking time at ss_hot
+rose from 24.4 to 24.7 ns.
 
 3 Supply rejection
 ==================

@@ -44,9 +44,10 @@ of section 4 at tau2 = 12.8 ns (tt), the pulse bench gave 23.95 ns at tt and
 27.75 ns at ss_hot on the schematic. A 1.5 times larger tail current and a
 smaller load capacitor took tau2 to 5.9 ns (ff_cold) to 7.6 ns (ss_hot)
 (postamp_loop bench), and the pulse bench then gave 17.95 ns at ff_cold and
-24.35 ns at ss_hot. The preamp rise, which the model puts at 5 ns, is the
+24.35 ns at ss_hot, and 18.2 to 24.7 ns after the clamp change of the
+design failures (section 2.9). The preamp rise, which the model puts at 5 ns, is the
 term that the model underestimates most. The span ratio of 1.36 stays well
-inside 25/15, and the remaining margin at ss_hot is 0.65 ns.
+inside 25/15, but the remaining margin at ss_hot is only 0.3 ns.
 
 2 Postamp gain
 ==============
@@ -155,7 +156,7 @@ The sign-off corners pair slow transistors with high R and C and fast ones
 with low R and C. ``make crossings`` runs the block benches and the pulse and
 function benches at four more corners: ff at 1.62 V and 85 C, ss at -30 C
 and at 85 C with low R and C, and ff at -30 C with high R and C. Its log is
-in ``doc/runs/crossings.log``. Every row held there except the function
-bench at ff, 1.62 V, 85 C, which led to the clamp change described in the
-design failures (section 2.9). The peaking time spanned 18.5 to 21.8 ns
-over the crossings.
+in ``doc/runs/crossings.log``. A first run found a false hit in the
+function bench at ff, 1.62 V, 85 C, which led to the clamp change described
+in the design failures (section 2.9). The log holds the run made after that
+change.

@@ -98,7 +98,7 @@ L12   nfet trim switches cut off at the   blocker   pfet switches driven by an i
       ss corners.                                   per bit                               trim bench (lsb_mv)
 L13   Comparator input pair in triode     blocker   lvt pfet loads, input window checked  comparator bench (input window
       at the ss corners.                            at 0.80 to 1.11 V                     figures), function_corners
-L14   The T network's tap pulled the      blocker   Wider lvt clamps (W 2 and W 4, L      overload bench (overload_recovery,
-      baseline down after an overload.              0.5) in both directions, so Cc        overload_ringing), postamp_loop
+L14   The T network's tap pulled the      blocker   lvt clamps in both directions         overload bench (overload_recovery,
+      baseline down after an overload.              (down W 2 L 0.5, up W 1 L 2), so Cc   overload_ringing), postamp_loop
                                                     recharges through them                bench (dip_mv)
 ====  ==================================  ========  ====================================  ======================================

@@ -11,24 +11,24 @@ The table below gives every row of the specification as printed by `signoff run 
 
 | Row | Limit | tt | Worst corner | Met | Source |
 |-----|-------|----|--------------|-----|--------|
-| Peaking time, 4 fC | 15 to 25 ns | 21.0 ns | 24.4 ns (ss_hot), 18.0 ns (ff_cold) | yes | schematic, pulse |
-| Noise at 5 pF | below 1000 e | 838 e | 904 e (ss_hot) | yes | schematic, noise |
-| Time walk, 1.25 to 10 fC | below 16 ns | 11.3 ns | 13.1 ns (ss_hot) | yes | schematic, walk |
-| Threshold spread after trim | below 0.06 fC rms | 0.0096 fC | 0.0108 fC (ss_cold) | yes | schematic, trim, 30 samples |
-| Threshold spread before trim | printed | 0.238 fC | 0.282 fC (ss_hot) | printed | schematic, trim, 30 samples |
-| Baseline shift at 1 uA leakage | below 10 mV | 0.0002 mV | 0.0005 mV (ff_cold) | yes | schematic, leakage |
-| 4 fC gain loss at 1 uA leakage | below 10% | 0.14% | 0.96% (ss_cold) | yes | schematic, leakage |
-| Recovery after 4 pC | below 2.5 us | 1.0 us | 1.5 us (ss_cold, ss_hot) | yes | schematic, overload |
+| Peaking time, 4 fC | 15 to 25 ns | 21.2 ns | 24.7 ns (ss_hot), 18.2 ns (ff_cold) | yes | schematic, pulse |
+| Noise at 5 pF | below 1000 e | 834 e | 897 e (ss_hot) | yes | schematic, noise |
+| Time walk, 1.25 to 10 fC | below 16 ns | 11.5 ns | 13.3 ns (ss_hot) | yes | schematic, walk |
+| Threshold spread after trim | below 0.06 fC rms | 0.0092 fC | 0.0110 fC (ss_hot) | yes | schematic, trim, 30 samples |
+| Threshold spread before trim | printed | 0.229 fC | 0.276 fC (ss_hot) | printed | schematic, trim, 30 samples |
+| Baseline shift at 1 uA leakage | below 10 mV | 0.0002 mV | 0.0003 mV (ff_cold) | yes | schematic, leakage |
+| 4 fC gain loss at 1 uA leakage | below 10% | 0.25% | 0.84% (ss_hot) | yes | schematic, leakage |
+| Recovery after 4 pC | below 2.5 us | 1.5 us | 2.0 us (ss_cold, ss_hot) | yes | schematic, overload |
 | Channel power | below 1.0 mW (tt) | 0.722 mW | tt only | yes | schematic, power |
-| Supply rejection (stretch) | above 20 dB | -1.1 dB | -1.8 dB (ff_cold) | no | schematic, psrr |
+| Supply rejection (stretch) | above 20 dB | -1.4 dB | -2.2 dB (ff_cold) | no | schematic, psrr |
 | Function, typical | 0 errors | 0 | tt only | yes | schematic, function |
 | Function, every corner | 0 errors | 0 | 0 | yes | schematic, function |
 | Preamp phase margin, 1 and 5 pF | above 45 deg | 76.7 deg | 74.1 deg (ff_cold, 5 pF) | yes | schematic, preamp_loop |
-| Postamp phase margin | above 45 deg | 84.4 deg | 78.8 deg (ss_cold) | yes | schematic, postamp_loop |
+| Postamp phase margin | above 45 deg | 85.6 deg | 79.8 deg (ss_cold) | yes | schematic, postamp_loop |
 | Start-up | 0 errors | 0 | 0 | yes | schematic, startup |
 | Model noise against transistors | below 10% | none | none | not built | model bench not written |
 
-The project adds two rows of its own on the overload, both from the overload bench: the 4 pC charge must give exactly one hit, and the postamp may swing no more than 10 mV below its baseline from 1.5 to 2.5 us after it.
+The project adds two rows of its own on the overload, both from the overload bench: the 4 pC charge must give exactly one hit (1 at every corner), and the postamp may swing no more than 10 mV below its baseline from 1.5 to 2.5 us after it (0 mV at every corner). The recovery is found on a grid of 0.5, 1, 1.5, 2 and 2.5 us. The peaking time has only 0.3 ns of margin at ss_hot on the schematic.
 
 The supply rejection is a stretch row and gates nothing. It is 59 dB at 1 kHz but falls to about 0 dB between 10 and 30 MHz, inside the pulse band, where supply ripple on the preamp output passes the coupling capacitor and takes the postamp's gain. The spread before trim (about 10 mV at post_out) is twice the plan's budget of 0.12 fC, mostly from the comparator (4.1 mV rms) and the postamp offset, which the T network multiplies by 3. The trim still covers it in every sample of the run.
 
