@@ -159,4 +159,5 @@ and at 85 C with low R and C, and ff at -30 C with high R and C. Its log is
 in ``doc/runs/crossings.log``. A first run found a false hit in the
 function bench at ff, 1.62 V, 85 C, which led to the clamp change described
 in the design failures (section 2.9). The log holds the run made after that
-change.
+change, in which all 20 judged rows held at the four crossings and the
+peaking time spanned 18.8 to 23.0 ns.
