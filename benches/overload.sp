@@ -45,7 +45,9 @@ alterparam big  = 1
 * every longer one passes. The longest run also counts the hits of the
 * overload itself, which must be exactly one, and the deepest swing of
 * post_out below its baseline between 1.5 us after the overload and the
-* pulse, zero when it stays above.
+* pulse, zero when it stays above. The injection integral after a short
+* delay also holds the input's own recovery from the overload, so it reads
+* above the calibrated 4 fC step.
 set recovery = 0
 set unbroken = 1
 set first = 1
@@ -70,7 +72,7 @@ foreach delay_now 2.5e-6 2e-6 1.5e-6 1e-6 0.5e-6
   let pulse_fc   = -q_pulse * 1e15
   let passed     = (pulse_hits eq 1) * (hit_before lt supply / 2)
   let delay_us   = $delay_now * 1e6
-  echo "delay $&delay_us us: test charge $&pulse_fc fC, hit before $&hit_before V, pulse hits $&pulse_hits"
+  echo "delay $&delay_us us: injection integral $&pulse_fc fC, hit before $&hit_before V, pulse hits $&pulse_hits"
   if $first = 1
     meas tran q_over integ vbig#branch from=0.95u to=$before
     let overload_pc   = -q_over * 1e12

@@ -5,7 +5,8 @@
 """Trim bench.
 
 For one corner and one mismatch sample, the channel threshold is found at
-every trim code from DC runs, the gain from a 4 fC transient, and the code
+every trim code from DC runs (code 0, each bit alone and code 31, combined
+by superposition), the gain from a 4 fC transient, and the code
 closest to 1 fC is picked. The common vth of the corner comes from the same
 channel with the mismatch switch off, at mid-code.
 """
@@ -20,6 +21,8 @@ from pathlib import Path
 TARGET_FC = 1.0
 MID_CODE = 16
 CODES = 32
+# code 0, each bit alone, and the full code as a check of superposition
+SCANNED_CODES = [0, 1, 2, 4, 8, 16, 31]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -57,7 +60,7 @@ def code_baselines(measured):
     """Baseline at every code from code 0 and each bit alone.
 
     The DAC bits are current sources into a node held by feedback, so their
-    shifts add. Code 31 is measured as well and returned as the check.
+    shifts add.
     """
     bits = [1 << bit for bit in range(5)]
     missing = [code for code in [0, *bits] if code not in measured]
@@ -118,7 +121,7 @@ echo "mid_baseline_v = $&baseline"
 """
 
 CODE_SCAN = """\
-foreach index 0 1 2 4 8 16 31
+foreach index SCANNED
   let b4 = floor($index / 16)
   let b3 = floor($index / 8) - 2 * floor($index / 16)
   let b2 = floor($index / 4) - 2 * floor($index / 8)
@@ -200,12 +203,12 @@ def main():
     # Sample: DC runs at code 0, each bit and code 31, comparator trip, gain.
     body = control(CODE_SCAN, TRIP_SCAN, GAIN_RUN)
     body = body.replace("HALF", f"{supply / 2}").replace("VDD", f"{supply}")
+    body = body.replace("SCANNED", " ".join(str(code) for code in SCANNED_CODES))
     log = run(work / "sample.sp", deck(header, netlist, cell, root, body), root)
-    scanned = [0, 1, 2, 4, 8, 16, 31]
-    names = [f"baseline_{code}" for code in scanned] + \
+    names = [f"baseline_{code}" for code in SCANNED_CODES] + \
             ["trip_offset_v", "gain_v_per_fc", "mid_baseline_v"]
     fig = parse_figures(log, names)
-    baselines = code_baselines({code: fig[f"baseline_{code}"] for code in scanned})
+    baselines = code_baselines({code: fig[f"baseline_{code}"] for code in SCANNED_CODES})
     superposition_mv = (baselines[CODES - 1] - fig[f"baseline_{CODES - 1}"]) * 1e3
     offset = fig["trip_offset_v"]
     thresholds = thresholds_fc(baselines, vth, offset, fig["gain_v_per_fc"])
