@@ -21,7 +21,6 @@ echo "cal_charge_fc = $&cal_charge_fc"
 set cal_vpc      = "$&cal_vpc"
 set cal_vth      = "$&cal_vth"
 set cal_gain     = "$&cal_gain"
-set cal_baseline = "$&cal_baseline"
 alterparam vpc   = $cal_vpc
 alterparam vthv  = $cal_vth
 alterparam calon = 0

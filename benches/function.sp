@@ -35,7 +35,6 @@ let h     = v(hit) gt (supply / 2)
 let n     = length(h)
 let rise  = (h[1,n-1] - h[0,n-2]) gt 0.5
 let edge  = time[1,n-1]
-let qflow = vinj#branch
 compose expect values 0 0 0 1 1 1 0
 let errors = 0
 let k = 0

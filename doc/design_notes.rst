@@ -83,7 +83,7 @@ capacitor (about 11%). The input pair works near weak inversion, where
 gm = I / (n kT/q), and its current I_post rises with temperature, because
 the bias block makes it from a dVgs across a res_high_po. A fixed current
 would let gm fall by 16% at 85 C and rise by 20% at -30 C. I_post rises by
-24% from -30 to 85 C (bias_dc bench, tt), about half of a true PTAT, because
+24% from -30 to 85 C (bias_dc bench, tt, schematic), about half of a true PTAT, because
 the reference diode carries the fixed ibias. The resistor corner enters as
 1/R, and the wiring and junction capacitance of the output is not oxide, so
 tau2 still moves by about 12% each way (section 1), above the 8% of the rule.
@@ -120,7 +120,8 @@ One LSB at post_out is I_unit x R2, with R2 = 1 MOhm, so the unit is 1.6 nA.
 The 1 uA reference is copied once at the same W and L as the bias block's
 diode, divided 20:1 by a bank of 20 identical nfets, and fed into a local
 pfet diode of 32 units. A unit is therefore 1/640 of the reference, whatever
-the narrow-width behaviour of the pfets. The trimdac_dc bench gave
+the narrow-width behaviour of the pfets. The trimdac_dc bench gave, on the
+schematic,
 1.63 nA (tt), 1.56 nA (ss_cold), 1.61 nA (ss_hot) and 1.65 nA (ff_cold) per
 unit, and 49.7 nA at code 31 at ss_hot. Each bit switches its units into tap
 through a pfet, because tap sits near vref, where an nfet switch with its
@@ -132,7 +133,7 @@ gate at 1.62 V would be cut off.
 The input pair is an lvt nfet pair in weak inversion on a 15 uA tail, loaded
 by lvt pfet diodes, so the pair's drains sit above the inputs at 1.62 V. The
 comparator bench found the pair saturated for inputs of 0.80 to 1.11 V at
-ss_cold, ss_hot and ff_cold, with 189 mV of drain margin at worst (ss_cold,
+ss_cold, ss_hot and ff_cold on the schematic, with 189 mV of drain margin at worst (ss_cold,
 1.11 V). The hysteresis current is switched in by hit, so only the release
 moves (3.4 mV at tt). The bench gave 2.0 to 2.4 ns between 10 mV and 350 mV
 of overdrive over the corners, against the 3.5 ns budget at ss_hot. The
