@@ -161,7 +161,9 @@ class Drawing:
         cols:  net of each source or drain column, len(gates) + 1.
         bars:  gate net -> 'top' or 'bottom', the side where a poly bar joins
                that net's fingers and is contacted in li along its length.
-               A net not named joins at the bottom.
+               A net not named joins at the bottom. 'tie' is for a dummy at
+               either end: its gate gets its own contact on top, strapped in
+               li to the outer column, so gate, source and drain are one net.
         Every column gets licons, an li strip, mcons and an m1 strip over
         the diffusion. Returns the columns' x centres, the diffusion's y
         range and, for each bar, its li strip box and ends.
@@ -194,13 +196,19 @@ class Drawing:
         for i, net in enumerate(gates):
             gx = x + sd + i * pitch
             side = bars.get(net, "bottom")
+            if side == "tie":
+                if i not in (0, n - 1) or cols[0 if i == 0 else n] != net:
+                    raise ValueError(f"tied dummy {net} must be an end finger on its own column")
+                continue
             sides.setdefault(side, []).append((net, gx))
         for i, net in enumerate(gates):
             gx = x + sd + i * pitch
             side = bars.get(net, "bottom")
             lo = y - (BAR_GAP + BAR_H if side == "bottom" else 0.13)
-            hi = y2 + (BAR_GAP + BAR_H if side == "top" else 0.13)
+            hi = y2 + (BAR_GAP + BAR_H if side in ("top", "tie") else 0.13)
             self.rect("poly", gx, lo, gx + l, hi)
+            if side == "tie":
+                self.tie(gx, l, y2, colx[0 if i == 0 else n])
         out = {"cols": colx, "y": (snap(y), snap(y2)), "x": (snap(x), snap(x2)), "bars": {}}
         for side, fingers in sides.items():
             nets = {net for net, _ in fingers}
@@ -222,6 +230,17 @@ class Drawing:
             gx2 = x2 - sd
             self.rect("lvtn", min(gx1 - 0.18, x - 0.0), y - 0.18, max(gx2 + 0.18, x2), y2 + 0.18)
         return out
+
+    def tie(self, gx, l, y2, colx):
+        """Gate contact of an end dummy, strapped in li to its outer column."""
+        half = max(l / 2, 0.165)
+        mid = gx + l / 2
+        by1, by2 = y2 + BAR_GAP, y2 + BAR_GAP + BAR_H
+        self.rect("poly", mid - half, by1, mid + half, by2)
+        self.rect("licon", mid - 0.085, by1 + 0.08, mid + 0.085, by2 - 0.08)
+        self.rect("npc", mid - half - 0.1, by1 - 0.02, mid + half + 0.1, by2 + 0.02)
+        self.rect("li", min(mid - 0.165, colx - 0.085), by1 + 0.08, max(mid + 0.165, colx + 0.085), by2 - 0.08)
+        self.rect("li", colx - 0.085, y2, colx + 0.085, by2 - 0.08)
 
     # ------------------------------------------------------------------
     # taps and guard rings
