@@ -3,27 +3,43 @@
 # ============================================================================
 
 PYTHON ?= python3
+# the kit's Python with the klayout module, or python3 once make setup has added it
+LAYOUT_PYTHON ?= $(shell if [ -n "$$PYTHON_EXE" ] && "$$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null; \
+                   then echo "$$PYTHON_EXE"; else echo python3; fi)
 CONFIG ?= signoff/whastrip.toml
 BENCH  ?= pulse
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff bench block crossings pending clean
+BLOCKS = preamp postamp comparator
+GDS    = $(BLOCKS:%=build/gds/%.gds)
+
+.PHONY: setup test pytest signoff layout images bench block crossings pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(LAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
 test: pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config; \
 	done
 
-bench:
+# Drawn blocks, one klayout.db script each
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/parts.py
+	$(LAYOUT_PYTHON) layout/$*.py
+
+images: layout
+	$(LAYOUT_PYTHON) layout/images.py $(BLOCKS)
+
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 block:

@@ -32,14 +32,14 @@ xmbn3    nc       nc       vss      vss   sky130_fd_pr__nfet_01v8     w=2     l=
 * ----------------------------------------------------------------------------
 * Folded-cascode OTA
 * ----------------------------------------------------------------------------
-* tail near 6 x I_post, sets tau2 with the load capacitor
-xmtail   tail     nbf      vss      vss   sky130_fd_pr__nfet_01v8     w=12    l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail near 7 x I_post, sets tau2 with the load capacitor and the output wiring
+xmtail   tail     nbf      vss      vss   sky130_fd_pr__nfet_01v8     w=14    l=2    ad=4.06 as=4.06 pd=28.58 ps=28.58
 * lvt pair near weak inversion, W L 40 for offset
 xmin1    d1       sum      tail     vss   sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmin2    d2       vreff    tail     vss   sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
-* sources 6:1 off the reference, twice the pair's half current
-xmsrc1   d1       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=30    l=2    ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsrc2   d2       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=30    l=2    ad=8.7 as=8.7 pd=60.58 ps=60.58
+* sources 7:1 off the reference, twice the pair's half current
+xmsrc1   d1       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=35    l=2    ad=10.15 as=10.15 pd=70.58 ps=70.58
+xmsrc2   d2       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=35    l=2    ad=10.15 as=10.15 pd=70.58 ps=70.58
 * output on the sum side, so the pulse is inverting
 xmpc1    post_out pc       d1       vdd   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpc2    mir      pc       d2       vdd   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,8 +52,9 @@ xmsink2  s2       mir      vss      vss   sky130_fd_pr__nfet_01v8     w=15    l=
 * ----------------------------------------------------------------------------
 * Load capacitor
 * ----------------------------------------------------------------------------
-* MOS load capacitor, oxide holds over the corners
-xcl      vss      post_out vss      vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1.4  ad=0.406 as=0.406 pd=3.38 ps=3.38
+* MOS load capacitor, oxide holds over the corners. W 1 L 1 because the drawn
+* output and fb wiring and the comparator input add about 15 fF of their own.
+xcl      vss      post_out vss      vss   sky130_fd_pr__nfet_01v8_lvt w=1.0   l=1.0  ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Coupling and feedback

@@ -295,13 +295,24 @@ class Drawing:
             pads.append((snap(cx), snap(ya + 1.0)))
         return pads
 
-    def mim(self, x, y, w, l):
+    def mim(self, x, y, w, l, pad=None):
         """cap_mim_m3_1 of w by l with its lower left at (x, y). The top plate
         (capm, the device's first terminal) is tied up to met4 through via3;
         met3 is the bottom plate, 0.14 past the capm on every side.
-        Returns the met4 box and the met3 box."""
+        Returns the met4 box and the met3 box.
+
+        pad: side of a square met4 pad at the centre, in place of met4 over
+        the whole plate. Extraction counts met4 over the bottom plate as
+        coupling although the top plate shields it, so a small pad keeps
+        that false capacitance off the plates' nets."""
         self.rect("capm", x, y, x + w, y + l)
         m3 = self.rect("m3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
-        self.cuts("via3", x + 0.4, y + 0.4, x + w - 0.4, y + l - 0.4, 0.2, 0.2)
-        m4 = self.rect("m4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+        if pad is None:
+            self.cuts("via3", x + 0.4, y + 0.4, x + w - 0.4, y + l - 0.4, 0.2, 0.2)
+            m4 = self.rect("m4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+        else:
+            half = min(pad, w - 0.39, l - 0.39) / 2
+            cx, cy = x + w / 2, y + l / 2
+            self.cuts("via3", cx - half + 0.065, cy - half + 0.065, cx + half - 0.065, cy + half - 0.065, 0.2, 0.2)
+            m4 = self.rect("m4", cx - half, cy - half, cx + half, cy + half)
         return m4, m3
