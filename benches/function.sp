@@ -23,6 +23,9 @@ vstep   ev      0       pwl(0 0    2.5u 0    2.501u {s1}
 +                       6.5u {s4}  6.501u {s5}
 +                       7.5u {s5}  7.501u {s6})
 
+* The KLU solver gives the same figures and is faster on extracted netlists.
+.options klu
+
 .control
 save v(hit) v(vdd) vinj#branch
 tran 1n 8.5u

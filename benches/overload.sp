@@ -21,6 +21,9 @@ vover   drvbig  0       pwl(0 0 1u 0 1.001u {-4p*vpcl*big})
 * one 4 fC test pulse at the chosen delay after the overload
 vstep   ev      0       pwl(0 0 {1u+delay} 0 {1.001u+delay} {-4f*vpc})
 
+* The KLU solver gives the same figures and is faster on extracted netlists.
+.options klu
+
 .control
 save v(hit) v(vdd) v(xdut.post_out) vbig#branch vinj#branch
 

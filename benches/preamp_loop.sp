@@ -4,11 +4,17 @@ preamp loop phase margin
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supply and bias
+* Supply and bias stand-ins
 * ----------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
-iib     vdd     ibias   10u
-xb      ibias   nb_pre  pb_pre  nb_post nb_comp pb_trim vref vdd 0 bias
+
+* The bias block's own reference legs: 10 uA into the load's pfet diode and
+* 5 uA into the cascode's nfet diode. Stand-ins keep the bench on the
+* preamp alone, so the drawn block is judged by itself.
+ipre    pb_pre  0       10u
+xmppre  pb_pre  pb_pre  vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+inpre   vdd     nb_pre  5u
+xmnpre  nb_pre  nb_pre  0       0   sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Preamp and its surroundings

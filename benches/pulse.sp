@@ -7,6 +7,9 @@ whastrip pulse testbench
 
 vstep   ev      0       pwl(0 0 1u 0 1.001u {-4f*vpc})
 
+* The KLU solver gives the same figures and is faster on extracted netlists.
+.options klu
+
 .control
 save v(xdut.post_out) vinj#branch
 tran 0.2n 3u

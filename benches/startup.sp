@@ -14,6 +14,9 @@ whastrip startup testbench
 vstep   ev      0       pwl(0 0 {t0+0.5u} 0 {t0+0.501u} {-0.5f*vpc}
 +                       {t0+1.5u} {-0.5f*vpc} {t0+1.501u} {-4.5f*vpc})
 
+* The KLU solver gives the same figures and is faster on extracted netlists.
+.options klu
+
 .control
 save v(hit) v(vdd) vinj#branch
 alterparam ramp = 1

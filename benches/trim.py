@@ -96,12 +96,14 @@ def standard_cell(name):
 
 
 def deck(header, netlist, cell, root, body):
+    # KLU gives the same figures and runs faster on extracted netlists
     return "\n".join([
         "whastrip trim bench run",
         f".include {header}",
         f".include {netlist}",
         f".include {cell}",
         f".include {root}/benches/channel.inc",
+        ".options klu",
         "vstep ev 0 pwl(0 0 200n 0 201n {-4f*vpc})",
         body,
         ".end",

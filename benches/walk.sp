@@ -7,6 +7,9 @@ whastrip walk testbench
 
 vstep   ev      0       pwl(0 0 1.5u 0 1.501u {-1.25f*vpc} 3u {-1.25f*vpc} 3.001u {-11.25f*vpc})
 
+* The KLU solver gives the same figures and is faster on extracted netlists.
+.options klu
+
 .control
 save v(hit) v(vdd) vinj#branch
 tran 0.2n 3.6u

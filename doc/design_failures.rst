@@ -196,3 +196,92 @@ decade from about 10 kHz. That is the postamp's noise gain (1 + Zf / Zc,
 from 1 to Cc / Cf2), so the supply enters as an error at the postamp input
 or at its output node (the pfet cascode's gate and well follow vdd), not
 through pre_out. The next attempt is in the postamp.
+
+4 Layout
+========
+
+4.1 Implant spacing at dummies and resistor rows
+------------------------------------------------
+
+KLayout's DRC found psdm.1 (0.365 and 0.315 um against 0.38 um) where a
+substrate tap sat next to the implant of a res_high_po row, in the preamp
+and in the comparator, and nsdm.1 between the comparator's hysteresis switch
+and its current source, two diffusions 0.27 um apart. The taps and the
+resistor rows were moved apart, and one nsdm rectangle now bridges the two
+diffusions.
+
+4.2 Latch-up tap distance
+-------------------------
+
+Magic's DRC found LU.2 (n diffusion more than 15 um from a substrate tap)
+at the W 20 L 20 MOS capacitors, the preamp's small nfet row, the postamp's
+input pair and the comparator's n mirror and tail. Each block now has tap
+strips between its rows, joined to the guard ring.
+
+4.3 npc gaps at tied dummies
+----------------------------
+
+In the postamp, the gate contact of a tied end dummy sat 0.29 um from the
+gate bar of the same row, and the two npc shapes left a gap under the
+0.27 um npc spacing (npc.2). One npc strip now covers each bar row.
+
+4.4 MIM bottom plates and met3 near the capm
+--------------------------------------------
+
+The postamp's Cc and Cf2 bottom plates, first drawn 0.62 um apart, broke
+capm.2b, and a via landing next to the Cf2 capm left a met3 notch (capm.11,
+m3.3). The plates are now 1.2 um apart with a met3 bridge, and the landing
+is one rectangle that touches the plate.
+
+4.5 Split nets after rework
+---------------------------
+
+LVS split the comparator's mir net, whose m1 column stopped short of its
+strap, and a trial of the preamp left Cf's top plate off fb, where a met4
+wire ended short of the via stack. Both were drawing slips found by
+netgen and fixed in the scripts.
+
+4.6 Mirror currents moved by finger widths
+------------------------------------------
+
+The first extraction of the postamp drew 51.6 uA against 62.9 uA on the
+schematic (postamp_loop, tt). The bias references and the tail had been
+split into W 1 and W 3 fingers, which the kit models in other width bins
+than the schematic's single devices, so the mirrors copied at other ratios.
+Mirror references and the tail are now drawn as single fingers at the
+schematic widths, and the current returned to 63.4 uA. The comparator's
+pair and mirrors are drawn in fingers and draw 46.0 uA against 48.6 uA on
+the schematic (comparator bench, tt); its figures stay within their rows.
+
+4.7 Comparator gain node
+------------------------
+
+The first comparator floorplan gave a 10 mV overdrive delay of 8.2 ns on
+the extracted netlist against 4.7 ns on the schematic (comparator bench,
+tt). An 18 um rail carried gain between the mir and dsig rails and put
+7.7 fF on it, and the delay grows by about 0.4 ns per fF there. The n
+mirror now sits under the pfet row so mir and gain drop straight down, and
+gain carries 4.5 fF. The delay is 6.7 ns (extracted, tt).
+
+4.8 Peaking time over the limit with the drawn core
+---------------------------------------------------
+
+With the preamp and postamp drawn and extracted, the pulse bench gave
+25.28 ns at ss_hot (pulse, extracted preamp and postamp), against 24.7 ns on
+the schematic and the 25 ns limit, and 25.39 ns with the comparator drawn
+too. Three effects added up. The wiring on pre_out (54 fF, most of it
+between the load's drain columns and its wide gates) slows the preamp rise.
+The postamp's output node, whose integrating capacitor is only about 17 fF
+of gate, gained about 12 fF of wiring on post_out and fb. Magic counted
+met4 over a MIM bottom plate as coupling, although the top plate shields
+it, which put 13.6 fF across Cc and 4.4 fF across the preamp's Cf.
+
+The MIMs now have a 2 um met4 pad over their centre instead of met4 over
+the whole plate, which cut those couplings to 0.9 fF and 1.9 fF. The
+postamp's load capacitor went from W 1.4 L 1.4 to W 1 L 1, and its tail
+and sources grew by a sixth (W 12 to 14 and W 30 to 35), which raises gm
+and shortens tau2 without moving the bias point of the folded branch. The
+pulse bench then gave 24.37 ns at ss_hot, 21.19 ns at tt and 18.24 ns at
+ff_cold (extracted core), and the channel power rose to 0.731 mW (power,
+tt). A smaller load capacitor alone (W 0.7 L 0.7) only reached 24.79 ns,
+because the output node is mostly wiring and junction capacitance by then.
