@@ -285,3 +285,8 @@ pulse bench then gave 24.37 ns at ss_hot, 21.19 ns at tt and 18.24 ns at
 ff_cold (extracted core), and the channel power rose to 0.731 mW (power,
 tt). A smaller load capacitor alone (W 0.7 L 0.7) only reached 24.79 ns,
 because the output node is mostly wiring and junction capacitance by then.
+
+In the same signoff run the recovery after 4 pC moved from 2.0 us
+(schematic, first postamp) to the 2.5 us grid point at ss_cold and ss_hot,
+which still meets the row. The share of the layout and of the postamp
+change in that step has not been separated.

@@ -49,6 +49,11 @@ design failures (section 2.9). The preamp rise, which the model puts at 5 ns, is
 term that the model underestimates most. The span ratio of 1.36 stays well
 inside 25/15, but the remaining margin at ss_hot is only 0.3 ns.
 
+With the core drawn, the wiring slowed the pulse to 25.4 ns at ss_hot, and
+the postamp was recentred (design failures, section 4.8). The pulse bench
+now gives 18.2 ns at ff_cold, 21.2 ns at tt and 24.4 ns at ss_hot on the
+extracted core (signoff run).
+
 2 Postamp gain
 ==============
 
@@ -162,3 +167,78 @@ function bench at ff, 1.62 V, 85 C, which led to the clamp change described
 in the design failures (section 2.9). The log holds the run made after that
 change, in which all 20 judged rows held at the four crossings and the
 peaking time spanned 18.8 to 23.0 ns.
+
+10 Layout
+=========
+
+The preamp, postamp and comparator are drawn by ``layout/preamp.py``,
+``layout/postamp.py`` and ``layout/comparator.py`` with the shapes of
+``layout/parts.py``: transistor rows with a gate bar on one side, tap rings,
+straight res_high_po_0p35 segments joined in met1, and MIM capacitors with a
+2 um met4 pad on the top plate. Each block passes KLayout's and Magic's DRC,
+Magic's extraction and netgen's LVS in its own configuration (signoff run of
+signoff/preamp.toml, postamp.toml and comparator.toml), and the channel
+configuration simulates the three extracted netlists, with the bias block
+and the trim DAC still as schematics.
+
+The schematic carries no wire load inside a block. The top level keeps its
+estimates between blocks (0.2 pF on in, 15 fF on pre_out and on post_out,
+20 fF on each bias line) until the top is drawn. The following table gives
+the wiring capacitance that Magic extracted, summed over every coupling of
+each net (pex, signoff run of each block configuration).
+
+==========  ================  ===================================================
+Block       wiring_fF         Nets that matter, fF
+==========  ================  ===================================================
+preamp      617.6             in 38.5, pre_out 53.7, fb 3.5 (1.9 of it to in)
+postamp     374.5             sum 21.9, post_out 3.5, fb 8.1, tap 7.9
+comparator  111.2             post_out 5.2, vth 4.0, dsig 10.2, dref 9.4, gain 4.5
+==========  ================  ===================================================
+
+10.1 Preamp
+-----------
+
+The input device is 30 interdigitated fingers of W 10 L 0.5 with a tied
+dummy at each end, inside its own substrate ring, with the gate bar along
+the bottom strapped in met1. The Rf row stands next to the ring: a dummy
+segment, Rf1 and Rf2 as two 50 um segments each, and a dummy, so in and fb
+leave from the bottom on opposite sides. Each extra segment end adds about
+590 Ohm, so Rf is 0.5% above the schematic. Cf sits right of the Rf row,
+with fb on its top plate. The cascode and the bias devices form a column
+above the ring, and the 28 load units are two rows of 14 fingers in one
+n-well on vdd at the top, with the pbf capacitors. The 54 fF on pre_out is
+mostly the coupling of the load's drain columns to its 4 um gates (23 fF to
+pbf), which no schematic estimate held. It slows the preamp rise by about
+0.7 ns (13 ns per pF, architecture section 3).
+
+10.2 Postamp
+------------
+
+A resistor field runs across the top: the nb_post and vref filters, then
+R3, R1 and R2 side by side with a dummy segment at each end of the T
+network, every arm node at the bottom edge. R1's segments are drawn as four
+of 49 um and R2's as two of 50 um, which adds 0.8% and 0.5%. Cc and Cf2 sit
+under R1's sum end, and the input pair lies under Cc, its sum bar facing
+the plates, so sum runs about 5 um. The pair is four ABBA groups of W 5
+fingers with tied dummies, and the sources and sinks are ABBA rows as well.
+The up clamp has its own n-well and tap on fb. The cascodes and the load
+capacitor sit next to R2's fb end, so post_out and fb end 0.6 um apart.
+
+The load capacitor is only W 1 L 1 of gate (about 8 fF), so the 3.5 fF on
+post_out, the 8.1 fF on fb and the comparator's input count against it.
+Together with the tail and source change of the design failures (section
+4.8), tau2 is held where the schematic had it.
+
+10.3 Comparator
+---------------
+
+The input pair is one row in common centroid, two post_out fingers, four vth
+fingers and two post_out fingers of W 4 L 1, with the tail on the outer and
+alternate columns and tied dummies on tail. The n mirror sits as two
+mirrored halves under the pfet row (p3, p4, both loads, p4, p3, in W 1.5
+fingers with tied dummies), so mir and gain drop straight down and gain
+carries 4.5 fF. The 1.4 MOhm bias filter is 40 segments of 35 um on the left. A substrate ring
+surrounds the block, with tap strips between the rows. The extracted
+comparator is slower than the schematic: 6.7 ns against 4.7 ns at 10 mV of
+overdrive and a walk of 3.5 ns against 2.3 ns (comparator bench, tt), about
+0.4 ns for each fF on gain.
