@@ -22,6 +22,15 @@ def hline(metal, x1, x2, y, width=0.26):
     d.rect(metal, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
 
+def to_tracks(mos, cols, tracks):
+    """Run each column named in tracks in m1 from its row to its m2 track."""
+    for x, net in zip(mos["cols"], cols):
+        if net in tracks:
+            y = tracks[net]
+            vline("m1", x, y, mos["y"][1] if y > mos["y"][1] else mos["y"][0])
+            d.via(x, y, "m1", "m2")
+
+
 def bar_via(bar, x, hi="m1"):
     """Contact a gate bar at x, stretching its li there if x lies past its end."""
     x1, y1, x2, y2 = bar["box"]
@@ -176,7 +185,6 @@ pair_cols  = ["d1", "d1"] + ["tail", "d2", "tail", "d1"] * 4 + ["d1"]
 pair = d.mos(96.0, 36.0, "n", 5, 1, pair_gates, pair_cols, lvt=True,
              bars={"sum": "top", "vreff": "bottom", "d1": "tie"})
 pc_x = pair["cols"]
-pair_bottom = pair["y"][0]
 
 
 def npc_fill(mos, top=True):
@@ -198,10 +206,7 @@ Y_D1   = 34.7
 Y_D2   = 34.1
 Y_TAIL = 33.5
 TRACK = {"d1": Y_D1, "d2": Y_D2, "tail": Y_TAIL}
-for x, net in zip(pc_x, pair_cols):
-    y = TRACK[net]
-    vline("m1", x, y, pair_bottom)
-    d.via(x, y, "m1", "m2")
+to_tracks(pair, pair_cols, TRACK)
 
 # sum: bar to plate, and along to the clamps
 sum_bar = pair["bars"]["sum"]
@@ -260,11 +265,7 @@ for mos, cols in ((src, src_cols), (bp1, ["pb", "vdd"]), (bp3, ["nc", "vdd"]),
 # source drains on their own tracks, joined to the pair's on the right
 Y_SRC_D1 = 31.0
 Y_SRC_D2 = 31.6
-for x, net in zip(src["cols"], src_cols):
-    if net in ("d1", "d2"):
-        y = Y_SRC_D1 if net == "d1" else Y_SRC_D2
-        vline("m1", x, src["y"][1], y)
-        d.via(x, y, "m1", "m2")
+to_tracks(src, src_cols, {"d1": Y_SRC_D1, "d2": Y_SRC_D2})
 
 # pb: diode columns of the reference, the bar of both rows
 pb_y = src["bars"]["pb"]["y"]
@@ -309,11 +310,7 @@ for mos, cols in ((sink, sink_cols), (bn2, ["pc", "vss"]), (bn1, ["pb", "vss"]),
 Y_S1 = 15.2
 Y_S2 = 15.8
 Y_NC_LOW = 16.4
-for x, net in zip(sink["cols"], sink_cols):
-    if net in ("s1", "s2"):
-        y = Y_S1 if net == "s1" else Y_S2
-        vline("m1", x, sink["y"][1], y)
-        d.via(x, y, "m1", "m2")
+to_tracks(sink, sink_cols, {"s1": Y_S1, "s2": Y_S2})
 mir_bar = sink["bars"]["mir"]
 npc_fill(sink)
 bar_via(mir_bar, sink["cols"][3], "m2")
