@@ -9,6 +9,7 @@
 * run (calibrate.inc) sets it from the integral of the injection current, so
 * the MIM corner drops out, and sets vthv 1 fC below the baseline.
 .param ileak = 0
+.param cdet  = 5p
 .param vthv  = 0.5
 .param vpc   = 1.8e13
 .param code4 = 1
@@ -31,7 +32,7 @@ iib     vdd     ibias   pwl(0 {10u*(1-ramp)} {tramp} 10u)
 * ----------------------------------------------------------------------------
 * Sensor
 * ----------------------------------------------------------------------------
-cdet    in      0       5p
+cdet    in      0       {cdet}
 ileak   in      0       {ileak}
 
 * ----------------------------------------------------------------------------

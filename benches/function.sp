@@ -34,6 +34,8 @@ meas tran supply avg v(vdd) from=1u to=2u
 * ----------------------------------------------------------------------------
 * Hit edges in each window
 * ----------------------------------------------------------------------------
+* Counting rising edges alone would pass an inverted hit, whose edges come at
+* the end of each pulse, so hit must also be low when each window ends.
 let h     = v(hit) gt (supply / 2)
 let n     = length(h)
 let rise  = (h[1,n-1] - h[0,n-2]) gt 0.5
@@ -48,8 +50,11 @@ while k < 7
   let hits   = floor(mean(rise * inside) * length(rise) + 0.5)
   meas tran q_window integ vinj#branch from=$&start to=$&stop
   let charge_fc = -q_window * 1e15
-  echo "window $&k: charge $&charge_fc fC, hits $&hits"
-  let errors = errors + abs(hits - expect[k])
+  let rest = stop - 20n
+  meas tran hit_rest find v(hit) at=$&rest
+  let high_at_rest = hit_rest gt (supply / 2)
+  echo "window $&k: charge $&charge_fc fC, hits $&hits, high at rest $&high_at_rest"
+  let errors = errors + abs(hits - expect[k]) + high_at_rest
   let k = k + 1
 end
 echo "errors = $&errors"
