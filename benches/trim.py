@@ -6,9 +6,10 @@
 
 For one corner and one mismatch sample, the channel threshold is found at
 every trim code from DC runs (code 0, each bit alone and code 31, combined
-by superposition), the gain from a 4 fC transient, and the code
-closest to 1 fC is picked. The common vth of the corner comes from the same
-channel with the mismatch switch off, at mid-code.
+by superposition), the gain from a 4 fC transient, and the code closest to
+1 fC is picked by the production procedure's pick_code. The common vth of
+the corner comes from the same channel with the mismatch switch off, at
+mid-code.
 """
 
 import math
@@ -18,9 +19,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-TARGET_FC = 1.0
-MID_CODE = 16
-CODES = 32
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from production.trimcodes import CODES, MID_CODE, TARGET_FC, pick_code  # noqa: E402
+
 # code 0, each bit alone, and the full code as a check of superposition
 SCANNED_CODES = [0, 1, 2, 4, 8, 16, 31]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -69,17 +70,6 @@ def code_baselines(measured):
     steps = [measured[weight] - measured[0] for weight in bits]
     return [measured[0] + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
             for code in range(CODES)]
-
-
-def pick_code(thresholds, target_fc=TARGET_FC):
-    """Trim procedure: the code whose threshold lies closest to the target."""
-    if not thresholds:
-        raise ValueError("no thresholds to pick from")
-    for value in thresholds:
-        if not math.isfinite(value):
-            raise ValueError(f"non-finite threshold {value}")
-    errors = [abs(value - target_fc) for value in thresholds]
-    return errors.index(min(errors))
 
 
 # ----------------------------------------------------------------------------

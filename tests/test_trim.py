@@ -7,8 +7,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
+from production.trimcodes import pick_code  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -17,28 +19,32 @@ CASES = ROOT / "tests" / "cases"
 # Code choice
 # ----------------------------------------------------------------------------
 
+def test_bench_picks_as_production():
+    assert trim.pick_code is pick_code
+
+
 def test_pick_code_known_answer():
     thresholds = [1.6 - 0.04 * code for code in range(32)]
-    assert trim.pick_code(thresholds) == 15
+    assert pick_code(thresholds) == 15
 
 
 def test_pick_code_either_order():
-    assert trim.pick_code([1.30, 1.02, 0.90]) == 1
-    assert trim.pick_code([0.90, 1.02, 1.30]) == 1
-    assert trim.pick_code([0.97, 1.04]) == 0
-    assert trim.pick_code([1.04, 0.97]) == 1
+    assert pick_code([1.30, 1.02, 0.90]) == 1
+    assert pick_code([0.90, 1.02, 1.30]) == 1
+    assert pick_code([0.97, 1.04]) == 0
+    assert pick_code([1.04, 0.97]) == 1
 
 
 def test_pick_code_below_target_side():
     # 0.95 is closer to 1.0 than 1.08, so a swapped sign would pick the wrong one
-    assert trim.pick_code([1.08, 0.95]) == 1
+    assert pick_code([1.08, 0.95]) == 1
 
 
 def test_pick_code_rejects_empty_and_nan():
     with pytest.raises(ValueError):
-        trim.pick_code([])
+        pick_code([])
     with pytest.raises(ValueError):
-        trim.pick_code([1.0, float("nan")])
+        pick_code([1.0, float("nan")])
 
 
 # ----------------------------------------------------------------------------
