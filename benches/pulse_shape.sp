@@ -20,11 +20,11 @@ let charge_fc = abs(charge) * 1e15
 echo "charge_fc = $&charge_fc"
 
 * ----------------------------------------------------------------------------
-* Samples every 4 ns from the 50% point of the step
+* Samples every 8 ns from the 50% point of the step
 * ----------------------------------------------------------------------------
 let k = 0
-while k < 51
-  let at = 1.0005u + k * 4n
+while k < 21
+  let at = 1.0005u + k * 8n
   meas tran level find v(xdut.post_out) at=$&at
   let shape_mv = (level - baseline) * 1e3
   let index = 100 + k
