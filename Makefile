@@ -82,7 +82,7 @@ doc/runs/trim_tt.log: layout
 	@mkdir -p doc/runs
 	$(SIM_LOG) $@ signoff/whastrip.toml trim --corner tt
 	@for run in build/signoff/whastrip.sim.trim/spec/trim/tt_sample_*; do \
-	  echo "trim sample $${run##*_}: $$(grep -E '^(code|untrimmed_fc|trimmed_fc) =' $$run/command.log | tr -d ' ' | paste -sd ' ')"; \
+	  echo "trim sample $${run##*_}: $$(grep -E '^(code|untrimmed_fc|trimmed_fc) =' $$run/command.log | tr -d ' ' | paste -sd ',' | sed 's/,/, /g')"; \
 	done >> $@
 
 # The channel's rows with every block as its schematic, for the datasheet
