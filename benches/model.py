@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py              Channel model against transistor-level noise
+# ============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import channel  # noqa: E402
+import fit  # noqa: E402
+
+SAMPLE_SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
+BIT_CODES    = [0, 1, 2, 4, 8, 16]
+MID_CODE     = 16
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+# ----------------------------------------------------------------------------
+# Simulation output
+# ----------------------------------------------------------------------------
+
+def parse_figures(text, names):
+    """Return {name: float} for each name printed as 'name = number'."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"garbled value for {match.group(1)}: {line.strip()}")
+            if not math.isfinite(value):
+                raise ValueError(f"non-finite value for {match.group(1)}: {line.strip()}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file as arrays; complex vectors take two columns.
+
+    wrdata repeats the frequency before every vector, so a file of n
+    complex vectors holds 3n columns, and of n real ones 2n. Lines that
+    start with # are comments.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"missing simulation output {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path.name} line {number} is not numeric: {line.strip()}")
+        if len(values) != columns:
+            raise ValueError(f"{path.name} line {number} has {len(values)} columns, not {columns}")
+        rows.append(values)
+    if len(rows) < 10:
+        raise ValueError(f"{path.name} holds {len(rows)} rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path.name} holds a non-finite value")
+    return table
+
+
+def complex_columns(table, count):
+    frequency = table[:, 0]
+    return frequency, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def standard_cell(name):
+    """The kit's SPICE subcircuit of one standard cell, as text."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", library.read_text(), re.M | re.S)
+    if not match:
+        raise ValueError(f"{name} not found in {library}")
+    return match.group(0)
+
+
+def header_with(text, mismatch, seed=None):
+    """The corner header with the mismatch switch, and the seed, set."""
+    text, count = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*\S+\s*$",
+                          f".param MC_MM_SWITCH={mismatch}", text)
+    if count != 1:
+        raise ValueError("header sets the mismatch switch other than once")
+    if seed is not None:
+        text, count = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S+\s*$", f".option seed={seed}", text)
+        if count != 1:
+            raise ValueError("header sets the seed other than once")
+    return text
+
+
+def deck(title, includes, body):
+    return "\n".join([title, *[f".include {path}" for path in includes], body, ".end", ""])
+
+
+# Bias block with the top level's wire loads, fed from the bench's 10 uA.
+BIAS = """\
+vdd     vdd     0       {vdd}
+iib     vdd     ibias   10u
+xbias   ibias nb_pre pb_pre nb_post nb_comp pb_trim vref vdd 0 bias
+cwnpre  nb_pre  0       20f
+cwppre  pb_pre  0       20f
+cwnpost nb_post 0       20f
+cwncmp  nb_comp 0       20f
+cwptr   pb_trim 0       20f
+cwvref  vref    0       20f
+"""
+
+# Strip, pad and the injection capacitor of channel.inc, held at AC ground.
+SENSOR = """\
+cdet    in      0       5p
+cwin    in      0       200f
+xcinj   inj     in      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+vinj    inj     0       0
+iin     0       in      dc 0 ac 1
+"""
+
+POSTAMP = """\
+xpost   pre_out tap post_out post_out vref nb_post vdd 0 postamp
+xtrim   tap vdd 0 0 0 0 pb_trim vdd 0 trimdac
+xcomp   post_out vth hit nb_comp vdd 0 comparator
+xload   hit 0 0 vdd vdd hitb sky130_fd_sc_hd__inv_1
+vvth    vth     0       0.5
+cwpre   pre_out 0       15f
+cwpost  post_out 0      15f
+cwtap   tap     0       5f
+cwhit   hit     0       5f
+"""
+
+# Cc into an ideal virtual ground at vref, so the postamp adds no noise.
+PREAMP_NOISE = BIAS + SENSOR + """\
+xpre    in pre_out pre_out nb_pre pb_pre vdd 0 preamp
+cwpre   pre_out 0       15f
+xcc     pre_out sum     sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+esum    sum     0       vref 0 1
+.control
+noise v(pre_out) iin dec 20 1k 1G
+setplot noise1
+wrdata preamp_noise.txt inoise_spectrum
+.endc
+"""
+
+# The postamp loads the preamp as in the channel, so both transfers are
+# taken in place.
+SIGNAL = BIAS + SENSOR + POSTAMP + """\
+xpre    in pre_out pre_out nb_pre pb_pre vdd 0 preamp
+.control
+ac dec 20 1k 1G
+wrdata signal_ac.txt v(in) v(pre_out) v(post_out)
+.endc
+"""
+
+POSTAMP_NOISE = BIAS + POSTAMP + """\
+vpre    pre_out 0       dc 0.6 ac 1
+.control
+noise v(post_out) vpre dec 20 1k 1G
+setplot noise1
+wrdata postamp_noise.txt inoise_spectrum
+.endc
+"""
+
+BASELINES = BIAS + """\
+xpost   pre_out tap post_out post_out vref nb_post vdd 0 postamp
+xtrim   tap trim4 trim3 trim2 trim1 trim0 pb_trim vdd 0 trimdac
+vpre    pre_out 0       0.6
+vt4     trim4   0       0
+vt3     trim3   0       0
+vt2     trim2   0       0
+vt1     trim1   0       0
+vt0     trim0   0       0
+.control
+foreach code CODES
+  let b4 = floor($code / 16)
+  let b3 = floor($code / 8) - 2 * floor($code / 16)
+  let b2 = floor($code / 4) - 2 * floor($code / 8)
+  let b1 = floor($code / 2) - 2 * floor($code / 4)
+  let b0 = $code - 2 * floor($code / 2)
+  alter vt4 dc = b4 * VDD
+  alter vt3 dc = b3 * VDD
+  alter vt2 dc = b2 * VDD
+  alter vt1 dc = b1 * VDD
+  alter vt0 dc = b0 * VDD
+  op
+  echo "baseline_$code = $&v(post_out)"
+end
+.endc
+"""
+
+# The comparator has a deck of its own, because the trim DAC's nanoamp nodes
+# make every time point of the postamp slow. Its trip is found on a slow
+# falling ramp, the side of a real pulse. A DC sweep is no use here: under
+# signoff's ngbehavior=hsa each point is solved afresh and lands on either
+# side of the hysteresis.
+TRIP = BIAS + """\
+xcomp   cin vth hit nb_comp vdd 0 comparator
+xload   hit 0 0 vdd vdd hitb sky130_fd_sc_hd__inv_1
+vcin    cin     0       pwl(0 0.90 0.5u 0.90 5.5u 0.84)
+vvth    vth     0       0.87
+.control
+save v(hit) v(cin)
+tran 2n 5.5u
+meas tran trip_time when v(hit)=HALF rise=1
+set trip_time = "$&trip_time"
+meas tran trip_v find v(cin) at=$trip_time
+let offset = 0.87 - trip_v
+echo "comparator_offset_v = $&offset"
+.endc
+"""
+
+
+def run(path, text, cwd):
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=cwd,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    path.with_suffix(".log").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path.name} (exit {result.returncode})")
+    if re.search(r"(?im)^\s*error", log):
+        raise RuntimeError(f"ngspice reported an error in {path.name}")
+    return log
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def signal_path(work, includes):
+    run(work / "signal.sp", deck("whastrip model signal path", includes, SIGNAL), work)
+    frequency, (v_in, v_pre, v_post) = complex_columns(read_table(work / "signal_ac.txt", 9), 3)
+    preamp, preamp_error = fit.fit_preamp(frequency, v_pre, v_in)
+    postamp, postamp_error = fit.fit_postamp(frequency, v_post, v_pre)
+    return preamp, postamp, max(preamp_error, postamp_error)
+
+
+def noise_densities(work, includes, preamp, temperature_k):
+    run(work / "preamp_noise.sp", deck("whastrip model preamp noise", includes, PREAMP_NOISE), work)
+    table = read_table(work / "preamp_noise.txt", 2)
+    white, flicker, preamp_error = fit.fit_series_noise(table[:, 0], table[:, 1], preamp, temperature_k)
+
+    run(work / "postamp_noise.sp", deck("whastrip model postamp noise", includes, POSTAMP_NOISE), work)
+    table = read_table(work / "postamp_noise.txt", 2)
+    post_white, post_flicker, post_parallel, postamp_error = fit.fit_postamp_noise(table[:, 0], table[:, 1])
+    return (white, flicker), (post_white, post_flicker, post_parallel), max(preamp_error, postamp_error)
+
+
+def offset_samples(work, includes, header, supply):
+    baselines = BASELINES.replace("CODES", " ".join(str(code) for code in BIT_CODES))
+    baselines = baselines.replace("VDD", f"{supply}")
+    trip = TRIP.replace("HALF", f"{supply / 2}")
+    samples = []
+    for seed in SAMPLE_SEEDS:
+        sample_header = work / f"header_seed{seed}.spice"
+        sample_header.write_text(header_with(header, 1, seed))
+        sample_includes = [sample_header, *includes]
+        log = run(work / f"baselines_seed{seed}.sp",
+                  deck("whastrip model postamp baselines", sample_includes, baselines), work)
+        figures = parse_figures(log, [f"baseline_{code}" for code in BIT_CODES])
+        log = run(work / f"trip_seed{seed}.sp",
+                  deck("whastrip model comparator trip", sample_includes, trip), work)
+        figures.update(parse_figures(log, ["comparator_offset_v"]))
+        samples.append(figures)
+    return samples
+
+
+def transistor_noise(work, includes, root):
+    """The channel noise bench, same corner."""
+    body = (root / "benches/noise.sp").read_text().split("\n", 1)[1]
+    log = run(work / "channel_noise.sp", deck("whastrip model channel noise", includes, body), root)
+    return parse_figures(log, ["enc_e"])["enc_e"]
+
+
+# ----------------------------------------------------------------------------
+# Model figures
+# ----------------------------------------------------------------------------
+
+def model_enc(preamp, postamp, series, postamp_noise, temperature_k):
+    frequency = channel.frequency_grid()
+    transimpedance = preamp.transimpedance()
+    transfer = transimpedance * postamp.transfer()
+    current = channel.input_current_psd(
+        frequency, preamp,
+        channel.series_voltage_psd(frequency, *series),
+        channel.parallel_current_psd(temperature_k, preamp.rf))
+    current = current + channel.refer_to_input(
+        frequency, channel.postamp_voltage_psd(frequency, *postamp_noise), transimpedance)
+    gain_v_per_fc = channel.peak_response(transfer) * 1e-15
+    return channel.enc_electrons(frequency, current, transfer), gain_v_per_fc, channel.peaking_time(transfer)
+
+
+def spreads(samples, gain_v_per_fc):
+    baseline = np.array([sample["baseline_0"] for sample in samples])
+    mid_code = np.array([sample[f"baseline_{MID_CODE}"] for sample in samples])
+    comparator = np.array([sample["comparator_offset_v"] for sample in samples])
+    untrimmed = channel.untrimmed_spread(np.std(baseline, ddof=1), np.std(comparator, ddof=1),
+                                         np.std(mid_code - baseline, ddof=1), gain_v_per_fc)
+    level_sets = [channel.code_levels([sample[f"baseline_{1 << bit}"] - sample["baseline_0"]
+                                       for bit in range(5)]) for sample in samples]
+    trimmed = channel.trimmed_spread(level_sets, gain_v_per_fc)
+    lsb = np.mean([abs(levels[-1] - levels[0]) / (channel.CODES - 1) for levels in level_sets])
+    return untrimmed, trimmed, lsb
+
+
+def main():
+    root = Path.cwd()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    # The hit load is a kit cell outside the bench's cell list.
+    cell = work / "hit_load.spice"
+    cell.write_text(standard_cell("sky130_fd_sc_hd__inv_1") + "\n")
+    nominal = work / "header_nominal.spice"
+    nominal.write_text(header_with(header, 0))
+    includes = [nominal, netlist, cell]
+
+    preamp, postamp, transfer_error = signal_path(work, includes)
+    series, postamp_noise, density_error = noise_densities(work, includes, preamp, temperature_k)
+    samples = offset_samples(work, [netlist, cell], header, supply)
+    transistor = transistor_noise(work, includes, root)
+
+    enc, gain_v_per_fc, peaking = model_enc(preamp, postamp, series, postamp_noise, temperature_k)
+    untrimmed, trimmed, lsb = spreads(samples, gain_v_per_fc)
+    width_fc = channel.electrons_to_fc(enc)
+
+    print(f"preamp_a0 = {preamp.a0:.1f}")
+    print(f"preamp_rf_kohm = {preamp.rf * 1e-3:.2f}")
+    print(f"preamp_cf_ff = {preamp.cf * 1e15:.2f}")
+    print(f"preamp_cin_pf = {preamp.c_in * 1e12:.3f}")
+    print(f"preamp_rise_ns = {preamp.rise_time * 1e9:.2f}")
+    print(f"postamp_gain = {postamp.gain:.3f}")
+    print(f"postamp_tau2_ns = {postamp.tau2 * 1e9:.2f}")
+    print(f"postamp_tau_hp_ns = {postamp.tau_hp * 1e9:.1f}")
+    print(f"series_white_nv = {math.sqrt(series[0]) * 1e9:.3f}")
+    print(f"series_flicker_nv_1hz = {math.sqrt(series[1]) * 1e9:.1f}")
+    print(f"postamp_white_nv = {math.sqrt(postamp_noise[0]) * 1e9:.2f}")
+    print(f"transfer_fit_error = {transfer_error:.4f}")
+    print(f"density_fit_error = {density_error:.4f}")
+    print(f"model_gain_mv_per_fc = {gain_v_per_fc * 1e3:.3f}")
+    print(f"model_peaking_ns = {peaking * 1e9:.2f}")
+    print(f"lsb_mv = {lsb * 1e3:.4f}")
+    print(f"model_enc_e = {enc:.1f}")
+    print(f"transistor_enc_e = {transistor:.1f}")
+    print(f"noise_error_pct = {100 * abs(enc - transistor) / transistor:.2f}")
+    print(f"scurve_width_fc = {width_fc:.5f}")
+    print(f"untrimmed_spread_fc = {untrimmed:.5f}")
+    print(f"trimmed_spread_fc = {trimmed:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
