@@ -82,6 +82,25 @@ The first ramped trip scan kept the 4 fC test step of the gain run, so the
 comparator tripped on the pulse at 0.2 us and every sample read an offset
 near 29 mV. The scan now sets the step to zero.
 
+1.10 Shaping model stalled by subnormal numbers
+-----------------------------------------------
+
+The shaping model's test ran for minutes instead of seconds. Its
+convolutions multiplied the far tails of two exponentials, whose products
+are subnormal numbers, and numpy's convolution slows by a factor of about a
+thousand on them. The model now zeroes every kernel value below 1e-100, and
+the test runs in about 4 s.
+
+1.11 DC sweeps of the comparator
+--------------------------------
+
+The sign-off start-up file sets ngbehavior=hsa, under which each point of a
+DC sweep is solved afresh with gmin stepping. A DC sweep of the comparator
+trip point took about 2 minutes instead of 3 s, and each point could land
+on either side of the hysteresis, so at ff_cold the trip point was wrong by
+up to 4 mV and one run failed. The model bench finds the trip point with a
+slow transient ramp instead, as the trim bench does.
+
 2 Blocks
 ========
 

@@ -26,7 +26,7 @@ R2    A fixed-current gm/C postamp time   blocker   Postamp time constant from a
       20 ns nominal spans 14 to 27 ns.              that rises with temperature,          the design notes, section 1
                                                     nominal centred by hand calculation
 R3    Bias-line and reference noise       major     Every bias net of a mirror ratio      noise bench with the real bias block
-      (1:25 preamp load mirror, vref)               above 4, and vref, filtered below     (noise), model bench later
+      (1:25 preamp load mirror, vref)               above 4, and vref, filtered below     (noise), model bench
       missing from the noise budget,                30 kHz inside its block               (model_noise_agreement)
       790 to 1450 e unfiltered.
 R4    Time walk budgeted at tt only.      major     Comparator adds at most 3.5 ns from   walk bench at every corner
