@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,35 +14,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import channel  # noqa: E402
 import fit  # noqa: E402
+import simulation  # noqa: E402
+from simulation import code_scan, parse_figures, standard_cell  # noqa: E402,F401
 
 SAMPLE_SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 BIT_CODES    = [0, 1, 2, 4, 8, 16]
 MID_CODE     = 16
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 # ----------------------------------------------------------------------------
 # Simulation output
 # ----------------------------------------------------------------------------
-
-def parse_figures(text, names):
-    """Return {name: float} for each name printed as 'name = number'."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"garbled value for {match.group(1)}: {line.strip()}")
-            if not math.isfinite(value):
-                raise ValueError(f"non-finite value for {match.group(1)}: {line.strip()}")
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
-    return found
-
 
 def read_table(path, columns):
     """Columns of a wrdata file as arrays; complex vectors take two columns.
@@ -82,15 +63,6 @@ def complex_columns(table, count):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-def standard_cell(name):
-    """The kit's SPICE subcircuit of one standard cell, as text."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", library.read_text(), re.M | re.S)
-    if not match:
-        raise ValueError(f"{name} not found in {library}")
-    return match.group(0)
-
 
 def header_with(text, mismatch, seed=None):
     """The corner header with the mismatch switch, and the seed, set."""
@@ -185,21 +157,7 @@ vt2     trim2   0       0
 vt1     trim1   0       0
 vt0     trim0   0       0
 .control
-foreach code CODES
-  let b4 = floor($code / 16)
-  let b3 = floor($code / 8) - 2 * floor($code / 16)
-  let b2 = floor($code / 4) - 2 * floor($code / 8)
-  let b1 = floor($code / 2) - 2 * floor($code / 4)
-  let b0 = $code - 2 * floor($code / 2)
-  alter vt4 dc = b4 * VDD
-  alter vt3 dc = b3 * VDD
-  alter vt2 dc = b2 * VDD
-  alter vt1 dc = b1 * VDD
-  alter vt0 dc = b0 * VDD
-  op
-  echo "baseline_$code = $&v(post_out)"
-end
-.endc
+""" + code_scan("CODES", "post_out") + """.endc
 """
 
 # The comparator has a deck of its own, because the trim DAC's nanoamp nodes
@@ -225,13 +183,7 @@ echo "comparator_offset_v = $&offset"
 
 
 def run(path, text, cwd):
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=cwd,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    path.with_suffix(".log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path.name} (exit {result.returncode})")
+    log = simulation.run(path, text, cwd)
     if re.search(r"(?im)^\s*error", log):
         raise RuntimeError(f"ngspice reported an error in {path.name}")
     return log

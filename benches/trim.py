@@ -12,43 +12,22 @@ the corner comes from the same channel with the mismatch switch off, at
 mid-code.
 """
 
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from production.trimcodes import CODES, MID_CODE, TARGET_FC, pick_code  # noqa: E402
+from simulation import code_scan, parse_figures, run, standard_cell  # noqa: E402,F401
 
 # code 0, each bit alone, and the full code as a check of superposition
 SCANNED_CODES = [0, 1, 2, 4, 8, 16, 31]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 # ----------------------------------------------------------------------------
 # Measurement helpers
 # ----------------------------------------------------------------------------
-
-def parse_figures(text, names):
-    """Return {name: float} for each name printed as 'name = number'."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"garbled value for {match.group(1)}: {line.strip()}")
-            if not math.isfinite(value):
-                raise ValueError(f"non-finite value for {match.group(1)}: {line.strip()}")
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
-    return found
-
 
 def thresholds_fc(baselines_v, vth_v, offset_v, gain_v_per_fc):
     """Threshold in charge at each code: (baseline - vth + offset) / gain."""
@@ -75,15 +54,6 @@ def code_baselines(measured):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-def standard_cell(name):
-    """The kit's SPICE subcircuit of one standard cell, as text."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", library.read_text(), re.M | re.S)
-    if not match:
-        raise ValueError(f"{name} not found in {library}")
-    return match.group(0)
-
 
 def deck(header, netlist, cell, root, body):
     # KLU gives the same figures and runs faster on extracted netlists
@@ -112,22 +82,7 @@ echo "gain_v_per_fc = $&gain_v_per_fc"
 echo "mid_baseline_v = $&baseline"
 """
 
-CODE_SCAN = """\
-foreach index SCANNED
-  let b4 = floor($index / 16)
-  let b3 = floor($index / 8) - 2 * floor($index / 16)
-  let b2 = floor($index / 4) - 2 * floor($index / 8)
-  let b1 = floor($index / 2) - 2 * floor($index / 4)
-  let b0 = $index - 2 * floor($index / 2)
-  alter vt4 dc = b4 * VDD
-  alter vt3 dc = b3 * VDD
-  alter vt2 dc = b2 * VDD
-  alter vt1 dc = b1 * VDD
-  alter vt0 dc = b0 * VDD
-  op
-  echo "baseline_$index = $&v(xdut.post_out)"
-end
-"""
+CODE_SCAN = code_scan("SCANNED", "xdut.post_out")
 
 TRIP_SCAN = """\
 alter vt4 dc = VDD
@@ -159,17 +114,6 @@ reset
 
 def control(*parts):
     return ".control\n" + "".join(parts) + ".endc"
-
-
-def run(path, text, root):
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=root,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    path.with_suffix(".log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path.name} (exit {result.returncode})")
-    return log
 
 
 def main():
