@@ -1,0 +1,186 @@
+==================
+whastrip datasheet
+==================
+
+1 Description
+=============
+
+whastrip is one binary readout channel of a silicon-strip tracker chip, a
+SKY130 hard macro. The charge of an n-on-p strip enters a charge preamp with
+continuous 200 kOhm and 100 fF feedback, so no reset switch is needed and the
+sensor leakage only shifts the preamp output. An AC-coupled postamp shapes
+the pulse, and a comparator with release hysteresis turns every pulse past
+the threshold into a rail-to-rail hit bit. A 5-bit current DAC moves the
+postamp baseline, so that production trim aligns every channel to one
+threshold. A bias block copies the reference current into every block and
+makes the postamp reference.
+
+::
+
+    in -> preamp -> Cc -> postamp (T feedback, trim DAC at tap) -> comparator -> hit
+                                       ^ vref, bias currents from the bias block
+
+The preamp, postamp and comparator are drawn and extracted. The bias block
+and the trim DAC are still schematics, and the top level is not drawn yet.
+
+2 Pins
+======
+
+The macro has the following pins.
+
+===========  =========  =======================================  =============================================
+Pin          Direction  Level                                    Description
+===========  =========  =======================================  =============================================
+in           input      about 0.65 V DC, falls with signal       strip input, sensor and test charge
+vth          input      baseline minus 1 fC times the gain       comparator threshold, shared by the chip
+ibias        input      10 uA into the pin                       reference current
+trim4..0     input      0 or vdd, static                         trim code, trim4 is the MSB
+hit          output     rail to rail                             high while the postamp output is below vth
+vdd, vss     supply     1.62 to 1.98 V                           single analog supply
+===========  =========  =======================================  =============================================
+
+3 Operating conditions
+======================
+
+The figures of section 4 hold under the following conditions.
+
+=====================  ======================================================
+Condition              Value
+=====================  ======================================================
+Supply                 1.62 to 1.98 V, 1.8 V typical
+Temperature            -30 to 85 C, 27 C typical
+Reference current      10 uA into ibias
+Sensor                 5 pF to ground, leakage 0 to 1 uA out of the input
+Hit load               one sky130_fd_sc_hd__inv_1
+Threshold              1 fC below the baseline (vth = baseline - 1 fC x gain)
+Sign-off corners       tt (1.8 V, 27 C), ss with high R and C at 1.62 V and
+                       -30 C (ss_cold) and 85 C (ss_hot), ff with low R and C
+                       at 1.98 V and -30 C (ff_cold)
+=====================  ======================================================
+
+4 Performance
+=============
+
+The following table gives the worst value of every row of the specification
+at each corner, first with the preamp, postamp and comparator extracted and
+then with every block as its schematic (extracted / schematic). The
+extracted figures are from ``signoff run signoff/whastrip.toml`` and the
+schematic ones from ``make schematic`` (``signoff run benches/schematic.toml``,
+recorded in ``doc/runs/schematic_values.csv``). Rows given at the typical
+corner alone are blank elsewhere. The trim rows are the spread over 30
+fixed-seed mismatch samples. The schematic run had no model bench, so its
+model figures are blank.
+
+.. include:: datasheet_results.rst
+
+The supply rejection is a stretch row, which the design does not meet. The
+recovery after 4 pC is found on a grid of 0.5 us, so 2.5 us at ss_cold and
+ss_hot means that a 4 fC pulse 2.0 us after the overload was missed and one
+2.5 us after it was seen.
+
+The drawn blocks have the following sizes and extracted wiring
+(``signoff run`` of each block's configuration).
+
+==========  ==========  ================  =============================================
+Block       Area, um2   Wiring, fF        Own row, worst corner
+==========  ==========  ================  =============================================
+preamp      9240        618               phase margin 77.3 deg (ff_cold, 5 pF)
+postamp     15658       375               phase margin 75.3 deg (ss_cold)
+comparator  3723        111               0 wrong hit decisions at every corner
+==========  ==========  ================  =============================================
+
+5 Typical curves
+================
+
+The curves below come from ``make sweeps`` on the extracted core, recorded in
+``doc/runs/``, and from the noise row of ``signoff run
+signoff/whastrip.toml``. ``doc/plots.py`` draws them, and each names its
+run in its lower left corner.
+
+5.1 Pulse at 4 fC
+-----------------
+
+.. image:: img/pulse_4fc.png
+
+The postamp output after 4 fC into 5 pF at each corner, from its baseline
+(make sweeps, ``pulse_shape.log``). The pulse is negative-going.
+
+5.2 Noise against sensor capacitance
+------------------------------------
+
+.. image:: img/enc_cdet.png
+
+The ENC at tt for 2 to 10 pF at the input (make sweeps, ``enc_cdet.log``).
+It grows by about 100 e per pF. The limit of 1000 e applies at 5 pF, so the
+sweep's own check fails from 6 pF on, as its log records.
+
+5.3 Time walk against charge
+----------------------------
+
+.. image:: img/walk_charge.png
+
+The delay of the hit edge after the charge, less the delay at 10 fC, with
+the threshold at 1 fC, at tt and ss_hot (make sweeps, ``walk_sweep.log``).
+
+5.4 S-curves before and after trim
+----------------------------------
+
+.. image:: img/scurves_trim.png
+
+The hit probability against charge of each of 30 mismatch samples at tt,
+at mid-code and at its trim code. Each threshold is from the trim bench
+(make sweeps, ``trim_tt.log``), and each curve is an erf whose width is the
+ENC of the noise row at tt.
+
+5.5 Threshold distribution before and after trim
+------------------------------------------------
+
+.. image:: img/threshold_trim.png
+
+The thresholds of the same 30 samples at mid-code and trimmed (make sweeps,
+``trim_tt.log``).
+
+6 Model and trim
+================
+
+The channel model (``model/channel.py``) takes its gain, time constants,
+noise densities, offsets and trim steps from block runs at each corner, made
+by the model bench (``benches/model.py``), and integrates its own noise
+densities through its own transfer function. The following table compares
+its predictions with the transistor runs (model bench and trim bench,
+``signoff sim`` at each corner, extracted core; the model's offsets come
+from 8 fixed-seed samples, the trim bench's from 30).
+
+===========  ==========  ===============  ============  ===================  ===================
+Corner       Model ENC   Transistor ENC   Difference    Trimmed spread,      Untrimmed spread,
+                                                        model / trim bench   model / trim bench
+===========  ==========  ===============  ============  ===================  ===================
+tt           842 e       834 e            1.0%          0.0098 / 0.0096 fC   0.170 / 0.228 fC
+ss_cold      722 e       720 e            0.3%          0.0099 / 0.0099 fC   0.200 / 0.228 fC
+ss_hot       928 e       898 e            3.4%          0.0122 / 0.0134 fC   0.197 / 0.274 fC
+ff_cold      759 e       757 e            0.2%          0.0080 / 0.0071 fC   0.153 / 0.196 fC
+===========  ==========  ===============  ============  ===================  ===================
+
+The predicted S-curve width is the ENC in charge, 0.116 fC (ss_cold) to
+0.149 fC (ss_hot). The model's untrimmed spread is below the trim bench's,
+because its 8 samples and the trim bench's 30 draw different mismatch.
+
+In production, each channel's threshold is scanned with a fixed test charge
+at the trim codes, and ``python3 -m production.trimcodes`` fits an erf
+S-curve to each scan (CSV of channel, code, vth in mV, hits and events). It
+prints the fitted mean and width of every channel and code and picks the
+code whose threshold lies nearest 1 fC. It refuses a scan that is garbled,
+empty, has no 50% crossing, falls as vth rises, or counts more hits than
+events, and names the channel. The trim bench picks its codes with the same
+function, from thresholds found by DC runs.
+
+7 Layout
+========
+
+The three drawn blocks are shown below, from ``make images``.
+
+.. image:: img/layout_preamp.png
+
+.. image:: img/layout_postamp.png
+
+.. image:: img/layout_comparator.png
