@@ -48,7 +48,7 @@ The comparator's configuration also plants a layout fault, its post_out and vth 
 
 The supply rejection is a stretch row and gates nothing. It is 59 dB at 1 kHz on the schematic but falls to about 0 dB between 10 and 30 MHz, inside the pulse band, where supply ripple on the preamp output passes the coupling capacitor and takes the postamp's gain. The spread before trim (about 10 mV at post_out) is twice the plan's budget of 0.12 fC, mostly from the comparator (4.1 mV rms) and the postamp offset, which the T network multiplies by 3. The trim still covers it in every sample of the run.
 
-The channel configuration also plants two circuit faults, each caught by its row: the comparator's inputs swapped at the top level (function_typical) and the preamp feedback resistor drawn and netlisted ten times short (noise). `signoff/pending`, which `make test` prints, is empty, and the last line of `signoff run signoff/whastrip.toml` is SIGNOFF PASS. The bias block, the trim DAC and the top level are still schematics, and signoff's table marks the channel rows "on the schematic" for that reason.
+The channel configuration also plants two circuit faults, each caught by its row: the comparator's inputs swapped at the top level (function_typical) and the preamp feedback resistor drawn and netlisted ten times short (noise). `signoff/pending`, which `make test` prints, holds only the unmet supply rejection stretch row, and the last line of `signoff run signoff/whastrip.toml` is SIGNOFF PASS. The bias block, the trim DAC and the top level are still schematics, and signoff's table marks the channel rows "on the schematic" for that reason.
 
 The design notes (`doc/design_notes.rst`) hold the hand calculations and the floorplans, `doc/design_review.rst` the review findings and the run that covers each, and `doc/design_failures.rst` each failure met on the way.
 
