@@ -101,6 +101,16 @@ on either side of the hysteresis, so at ff_cold the trip point was wrong by
 up to 4 mV and one run failed. The model bench finds the trip point with a
 slow transient ramp instead, as the trim bench does.
 
+1.12 Function bench blind to an inverted hit
+--------------------------------------------
+
+With the comparator's inputs swapped at the top level, the function bench
+still gave 0 errors (function, tt, extracted core). It counted rising edges
+of hit in each window, and an inverted hit, high at rest, rises once at the
+end of every pulse past the threshold. The bench now also requires hit low
+20 ns before each window ends, and gives 7 errors with the inputs swapped
+and 0 without.
+
 2 Blocks
 ========
 
