@@ -23,7 +23,7 @@ xcflt2  vdd     pbf     vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=20 ad=5.8   as=5
 * 1 uA copy, same W and L as the reference diode
 xmcopy  nref    pbf     vdd     vdd sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* 20:1 nfet divider, 50 nA into the local diode
+* 8:1 nfet divider, 125 nA into the local diode
 xsd0     nref    nref    vss     trimsink
 xsd1     nref    nref    vss     trimsink
 xsd2     nref    nref    vss     trimsink
@@ -32,21 +32,9 @@ xsd4     nref    nref    vss     trimsink
 xsd5     nref    nref    vss     trimsink
 xsd6     nref    nref    vss     trimsink
 xsd7     nref    nref    vss     trimsink
-xsd8     nref    nref    vss     trimsink
-xsd9     nref    nref    vss     trimsink
-xsd10    nref    nref    vss     trimsink
-xsd11    nref    nref    vss     trimsink
-xsd12    nref    nref    vss     trimsink
-xsd13    nref    nref    vss     trimsink
-xsd14    nref    nref    vss     trimsink
-xsd15    nref    nref    vss     trimsink
-xsd16    nref    nref    vss     trimsink
-xsd17    nref    nref    vss     trimsink
-xsd18    nref    nref    vss     trimsink
-xsd19    nref    nref    vss     trimsink
 xsout   pref    nref    vss     trimsink
 
-* local diode, 32 units, so one unit carries 1.6 nA
+* local diode, 26 units, so one unit carries 4.8 nA (1/208 of the copy)
 xpd0     pref    pref    vdd     trimunit
 xpd1     pref    pref    vdd     trimunit
 xpd2     pref    pref    vdd     trimunit
@@ -73,12 +61,6 @@ xpd22    pref    pref    vdd     trimunit
 xpd23    pref    pref    vdd     trimunit
 xpd24    pref    pref    vdd     trimunit
 xpd25    pref    pref    vdd     trimunit
-xpd26    pref    pref    vdd     trimunit
-xpd27    pref    pref    vdd     trimunit
-xpd28    pref    pref    vdd     trimunit
-xpd29    pref    pref    vdd     trimunit
-xpd30    pref    pref    vdd     trimunit
-xpd31    pref    pref    vdd     trimunit
 
 * unit gate filter, 2 MOhm and 3.3 pF, against the local diode's noise
 xrpu    pref    pgate   vss     sky130_fd_pr__res_high_po_0p35 l=2100
