@@ -64,7 +64,8 @@ crossings: layout
 # make -j4 sweeps runs them side by side.
 SIM_LOG = sh benches/simlog.sh
 
-sweeps: doc/runs/enc_cdet.log doc/runs/pulse_shape.log doc/runs/walk_sweep.log doc/runs/trim_tt.log
+sweeps: doc/runs/enc_cdet.log doc/runs/pulse_shape.log doc/runs/walk_sweep.log doc/runs/trim_tt.log \
+        doc/runs/psrr_nodes.log
 
 doc/runs/enc_cdet.log: layout
 	@mkdir -p doc/runs
@@ -84,6 +85,10 @@ doc/runs/trim_tt.log: layout
 	@for run in build/signoff/whastrip.sim.trim/spec/trim/tt_sample_*; do \
 	  echo "trim sample $${run##*_}: $$(grep -E '^(code|untrimmed_fc|trimmed_fc) =' $$run/command.log | tr -d ' ' | paste -sd ',' | sed 's/,/, /g')"; \
 	done >> $@
+
+doc/runs/psrr_nodes.log: layout
+	@mkdir -p doc/runs
+	$(SIM_LOG) $@ benches/sweeps.toml psrr_nodes --corner tt ss_cold ss_hot ff_cold
 
 # The channel's rows with every block as its schematic, for the datasheet
 schematic:

@@ -157,6 +157,8 @@ def main():
     print(f"lsb_mv = {lsb_mv:.4f}")
     print(f"superposition_error_mv = {superposition_mv:.4f}")
     print(f"code = {code}")
+    print(f"code0_fc = {thresholds[0] - TARGET_FC:.6f}")
+    print(f"code31_fc = {thresholds[CODES - 1] - TARGET_FC:.6f}")
     print(f"untrimmed_fc = {thresholds[MID_CODE] - TARGET_FC:.6f}")
     print(f"trimmed_fc = {thresholds[code] - TARGET_FC:.6f}")
 

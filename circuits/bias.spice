@@ -74,13 +74,14 @@ xmc     vbase   vbase   vss     vss sky130_fd_pr__nfet_01v8     w=4    l=14  ad=
 * ----------------------------------------------------------------------------
 * Postamp bias
 * ----------------------------------------------------------------------------
-* 2.5 times the PTAT diode into the nb_post diode, 5 uA at 27 C. The current
+* 3 times the PTAT diode into the nb_post diode, 6 uA at 27 C. The current
 * follows 1/R1, so it moves with the resistor corner.
 xmpn1   nb_post ptat    vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=5    l=20  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xmpn2   nb_post ptat    vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=5    l=20  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xmpn3   nb_post ptat    vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=5    l=20  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xmpn4   nb_post ptat    vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=5    l=20  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xmpn5   nb_post ptat    vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=5    l=20  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xmpn6   nb_post ptat    vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=5    l=20  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xmnpost nb_post nb_post vss     vss sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
