@@ -213,7 +213,7 @@ rose from 24.4 to 24.7 ns.
 
 The supply rejection at post_out is a stretch row. The channel reaches 59 dB
 at 1 kHz but about 0 dB between 10 and 30 MHz (psrr bench, every corner).
-One attempt is recorded so far.
+Two attempts are recorded.
 
 Attempt 1 put an lvt pfet cascode with a gate that follows vdd under the
 preamp load, on the view that supply ripple reached pre_out through the
@@ -225,6 +225,34 @@ decade from about 10 kHz. That is the postamp's noise gain (1 + Zf / Zc,
 from 1 to Cc / Cf2), so the supply enters as an error at the postamp input
 or at its output node (the pfet cascode's gate and well follow vdd), not
 through pre_out. The next attempt is in the postamp.
+
+The path was then traced node by node (``make sweeps``, doc/runs/psrr_nodes.log,
+extracted core, postamp bias of 6 uA). At 1 kHz post_out is -36 to -44 dB, set
+by vref through the offset gain of the T network. From 100 kHz to 3 MHz
+post_out rises from -22 to -3 dB while pre_out stays below -23 dB. Above
+10 MHz pre_out reaches -17 to -20 dB at every corner, and the postamp's
+gain of Cc / Cf2 carries it to 0 to +2.3 dB at post_out. In a scratch copy
+on the schematics, each block was then fed from its own supply source with
+the others quiet (tt). Above 1 MHz, where every bias filter has settled,
+the preamp's own supply gives -2 dB at 10 MHz and +0.8 dB at 30 MHz at
+post_out, the postamp's own supply -11 dB from 1 to 3 MHz and -12 dB at
+10 MHz, and the bias block -14 dB at 1 MHz. Zeroing the drain junctions
+of the preamp load (ad and pd of the 28 units) moved pre_out by only 2 dB
+at 10 MHz, so most of the preamp term is the load's gate-drain overlap and
+output conductance against the preamp's closed-loop output impedance,
+which rises with frequency because the feedback factor Cf / (Cf + Cdet + Cin)
+is only about 0.016.
+
+Attempt 2 put a pfet cascode (lvt, W 20 L 0.5, gate on the preamp's pbc
+diode, which follows vdd) between the load units and pre_out, so that the
+load's drain follows vdd and its overlap carries no current. In the same
+scratch copy (schematics, tt) pre_out fell from -20 to -23 dB at 10 MHz
+and post_out from 0.0 to -2.2 dB at 10 MHz and from +2.1 to -3.3 dB at
+30 MHz, a gain of about 4 dB, like attempt 1. The postamp's own term of
+-11 dB stays, so the row would remain unmet by more than 20 dB. The change
+was not kept, because it costs the preamp about 0.3 V of output headroom
+at 1.62 V and the preamp layout. The best figure stays that of the drawn
+core.
 
 4 Layout
 ========
