@@ -10,7 +10,7 @@ CONFIG ?= signoff/whastrip.toml
 BENCH  ?= pulse
 CORNER ?= tt
 
-BLOCKS = preamp postamp comparator
+BLOCKS = preamp postamp comparator trimdac
 GDS    = $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: setup test pytest signoff layout images bench block crossings sweeps code-ends schematic plots pending clean

@@ -18,6 +18,10 @@ xdac    tap trim4 trim3 trim2 trim1 trim0 ptr vdd 0 trimdac
 save vtap#branch vdd
 op
 set supply = "$&v(vdd)"
+set last = "$curplot"
+set previous = 0
+set compared = 0
+set nonmonotonic = 0
 set code = 0
 while $code < 32
   let b4 = floor($code / 16)
@@ -33,8 +37,30 @@ while $code < 32
   op
   let current_na = vtap#branch * 1e9
   echo "current_na_$code = $&current_na"
+
+  * An operating point that made no new plot would reread the last current,
+  * so such a code is left out of the comparison and voids the count.
+  strcmp differs $curplot $last
+  set last = "$curplot"
+  if $differs ne 0
+    if $code > 0
+      let count = $compared + 1
+      set compared = "$&count"
+      if current_na le $previous
+        let count = $nonmonotonic + 1
+        set nonmonotonic = "$&count"
+      end
+    end
+    set previous = "$&current_na"
+  end
+
   let next = $code + 1
   set code = "$&next"
+end
+
+echo "compared_steps = $compared"
+if $compared eq 31
+  echo "nonmonotonic_steps = $nonmonotonic"
 end
 .endc
 .end
