@@ -347,3 +347,86 @@ In the same signoff run the recovery after 4 pC moved from 2.0 us
 (schematic, first postamp) to the 2.5 us grid point at ss_cold and ss_hot,
 which still meets the row. The share of the layout and of the postamp
 change in that step has not been separated.
+
+5 Production margins
+====================
+
+5.1 Trim range of 2.3 sigma
+---------------------------
+
+The 30-sample trim run on the first drawn core picked code 0 at ss_cold and
+code 31 at ff_cold. The unit of 1.6 nA had been sized for an untrimmed
+spread of 0.12 fC rms, and the drawn core measured 0.19 to 0.27 fC rms,
+mostly the postamp offset through the offset gain of 5 and the comparator's
+trip offset. The range of about 0.83 fC at ff_cold covered 2.1 sigma a side.
+The unit is now three times larger (8:1 divider into a 26-unit diode), so
+the LSB is 0.08 fC at ff_cold. The hand numbers are in the design notes
+(section 6.1). With 4 samples at each corner the trimmed spread read
+0.067 fC at ss_hot, above the row, because four draws of a quantisation of
+0.127 fC happened to land near its edges. The 30-sample run then gave
+0.028 to 0.040 fC with codes 11 to 21 at every corner (signoff sim, trim,
+extracted preamp, postamp and comparator, schematic trim DAC).
+
+5.2 Peaking time with 0.6 ns of margin
+--------------------------------------
+
+The extracted core peaked at 24.4 ns at ss_hot and 18.2 ns at ff_cold, 0.6
+and 3.2 ns inside the row, and the column's wiring still has to come. The
+span of 6.2 ns fits the 7 ns that a 1.5 ns margin at both ends leaves, so
+the span was moved down rather than narrowed. The postamp's bias went from
+5 to 6 uA (six copies of the PTAT diode instead of five), which scales
+every current of the folded cascode by 1.2 and shortens tau2 without moving
+its bias points. The drawn postamp is unchanged. The pulse bench then gave
+17.2 ns at ff_cold, 20.0 ns at tt, 20.8 ns at ss_cold and 23.2 ns at
+ss_hot (signoff sim, extracted core, schematic trim DAC).
+
+5.3 Overload recovery near its limit
+------------------------------------
+
+Bisected to 50 ns, with the input at 5 pF in total, the recovery after
+4 pC was 2.15 us at ss_cold and 2.10 us at ss_hot, and 2.35 us and 2.25 us
+with 1 uA of leakage (overload bench, extracted core, postamp bias of 6 uA).
+The tt and ff_cold figures were 1.2 us and 0.75 us. The waveform at ss_cold
+shows why. When the preamp leaves the rail about 0.8 us after the charge,
+pre_out falls by 0.92 V and Cc pulls about 0.29 pC out of the summing node.
+The output rises to the up clamp, whose small W/L (chosen in section 2.9)
+returns that charge slowly, and the tap follows the output to 1.11 V. The
+tap's current through R3 charges the 6 pF of the vref filter, so vreff
+rises by 50 mV and relaxes with the filter's 6 us. The test pulse is
+missed while post_out sits more than about 135 mV above its baseline.
+
+Attempt 1 cut the vref filter to 0.25 MOhm with 24 pF (same corner), so the
+same charge moves vreff four times less. On the schematics at ss_cold the
+recovery went from 1.95 to 1.70 us, and from 2.10 to 1.85 us with 1 uA of
+leakage (overload bench, scratch copy). Doubling the up clamp to W 2 L 2 on
+top of that gave 1.65 and 1.80 us, and the function bench at ff, 1.62 V,
+85 C still gave 0 errors, but the clamp was left as it is for its small
+gain. The filter change also lowers the offset gain of the T network from
+5 to 3.5. It was drawn into the postamp.
+
+5.4 False hit after a charge of the other sign
+----------------------------------------------
+
+A deck of the project's own injected 20 fC of the other sign at tt
+(signoff sim, extracted core, scratch deck). pre_out fell by 114 mV,
+post_out rose by 654 mV onto the up clamp, and 130 ns after the charge it
+was 183 mV below its baseline, four times the 1 fC threshold, so a hit
+followed 72 ns after the charge. The tap rose by 104 mV during the clamp
+and sat 48 mV low during the swing.
+
+The attempt tested where the charge is held. A MIM from post_out to tap of
+3 to 6 um a side, which makes the T network a flat divider, moved the swing
+by 4 mV at most (183 to 179 mV), so the tap is a small part. Without the up
+clamp (schematics, tt) the swing fell from 255 to 103 mV, still past the
+threshold, and no delay up to 2.5 us then recovered from 4 pC. The charge
+that the up clamp passes around Cf2 on the way up must come back through Cf2
+on the way down, and the rest is the ordinary undershoot of the AC coupling,
+about a tenth of the lobe that the output clips. The charge is held by Cc
+through the asymmetry of the clamp, not by the tap or the vref filter.
+
+Neither change was kept. Removing the swing up to -400 fC needs the
+other-sign swing of pre_out limited before Cc, by a clamp that follows the
+pre_out baseline (which moves by up to 235 mV with leakage) within about
+50 mV. A plain diode clamp is too soft for that, because its current grows
+by a decade per 90 mV. The largest charge of the other sign without a hit
+is stated in the datasheet (``make limits``).

@@ -121,16 +121,63 @@ and 1.62 V, so its sink gives 9.17 uA there and the preamp load runs about
 6 Trim DAC
 ==========
 
-One LSB at post_out is I_unit x R2, with R2 = 1 MOhm, so the unit is 1.6 nA.
-The 1 uA reference is copied once at the same W and L as the bias block's
-diode, divided 20:1 by a bank of 20 identical nfets, and fed into a local
-pfet diode of 32 units. A unit is therefore 1/640 of the reference, whatever
-the narrow-width behaviour of the pfets. The trimdac_dc bench gave, on the
-schematic,
-1.63 nA (tt), 1.56 nA (ss_cold), 1.61 nA (ss_hot) and 1.65 nA (ff_cold) per
-unit, and 49.7 nA at code 31 at ss_hot. Each bit switches its units into tap
-through a pfet, because tap sits near vref, where an nfet switch with its
-gate at 1.62 V would be cut off.
+One LSB at post_out is I_unit x R2, with R2 = 1 MOhm. The 1 uA reference is
+copied once at the same W and L as the bias block's diode, divided 8:1 by a
+bank of identical nfets, and fed into a local pfet diode of 26 units. A unit
+is therefore 1/208 of the reference (4.8 nA), whatever the narrow-width
+behaviour of the pfets. Each bit switches its units into tap through a pfet,
+because tap sits near vref, where an nfet switch with its gate at 1.62 V
+would be cut off.
+
+6.1 Trim range
+--------------
+
+The range must reach 4 sigma of the untrimmed spread on each side of the
+mean at the corner where the LSB is smallest in charge, with the mean code
+within 2 codes of mid-code. The first drawn core had a unit of 1.6 nA. The
+trim bench (4 corners, 3 samples, extracted core) gave the LSB in charge
+below, and the 30-sample run of the last release gave the spread.
+
+=========  ==========  ===========  ==========  ===============  ==========
+Corner     LSB, mV     Gain, mV/fC  LSB, fC     Untrimmed sigma  Half range
+=========  ==========  ===========  ==========  ===============  ==========
+tt         1.54        45.9         0.034       0.228 fC         2.3 sigma
+ss_cold    1.50        44.5         0.034       0.228 fC         2.3 sigma
+ss_hot     1.66        39.9         0.042       0.274 fC         2.4 sigma
+ff_cold    1.37        51.1         0.027       0.196 fC         2.1 sigma
+=========  ==========  ===========  ==========  ===============  ==========
+
+The half range is 15.5 LSB. Two routes were weighed.
+
+A smaller spread. About 3 mV rms of the 10.3 mV rms spread at post_out
+(tt) is the comparator's trip offset, and the rest is mostly the postamp
+offset times 1 + (R2 + Rflt) / R3 = 5, so the postamp offset is near
+2 mV rms. Rflt = 0.25 MOhm with 24 pF keeps the 26 kHz corner and makes the
+factor 3.5, which gives sqrt((3.5 x 2)^2 + 3^2) = 7.6 mV rms, a spread of
+0.17 fC at tt and 0.14 fC at ff_cold. That is 3.0 sigma a side at ff_cold,
+short of the rule on its own, and costs 18 pF of MOS capacitance in the
+drawn postamp.
+
+A larger LSB. With the mean code allowed 2 codes from mid-code, the rule
+needs 13.5 LSB >= 4 sigma, so an LSB of at least 0.058 fC at ff_cold. The
+LSB in charge spans a ratio of 1.55 over the corners (R2 follows the
+resistor corner, and the gain falls at ss_hot), so the quantisation at
+ss_hot, LSB / sqrt(12), must stay well inside the 0.06 fC row. A unit of
+three times the old one gives 0.082 fC at ff_cold, 6.5 sigma of range at the
+old spread, and 0.127 fC at ss_hot, where the quantisation is 0.037 fC rms.
+Code 31 then moves the baseline by about 150 mV, so the function bench was
+rerun at code 0 and code 31 at every corner (``make code-ends``), with 0
+errors for 0 to 10 fC and for 4 fC of the other sign (doc/runs).
+
+The larger LSB was chosen because it meets the rule with room at every
+corner and leaves the postamp layout as it is. The smaller spread stays
+open for the postamp's next layout revision, where it would also cut the
+tail of the vref filter after an overload (design failures, section 5.3).
+
+The trimdac_dc bench gives 4.66 to 4.85 nA per step over the corners on the
+drawn trim DAC (signoff run signoff/trimdac.toml), and the trim bench over
+30 samples (extracted core and trim DAC, ``make sweeps``,
+doc/runs/trim_corners.log) gives the coverage in the datasheet.
 
 7 Comparator
 ============

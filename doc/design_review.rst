@@ -102,3 +102,99 @@ L14   The T network's tap pulled the      blocker   lvt clamps in both direction
       baseline down after an overload.              (down W 2 L 0.5, up W 1 L 2), so Cc   overload_ringing), postamp_loop
                                                     recharges through them                bench (dip_mv)
 ====  ==================================  ========  ====================================  ======================================
+
+4 Review of the drawn core
+==========================
+
+The channel with its preamp, postamp and comparator extracted was run at
+every corner with decks of the reviewers' own. The following table lists
+the findings, the fix and the run that covers each.
+
+====  ==================================  ========  ====================================  ======================================
+Item  Failing case                        Severity  Fix                                   Covered by
+====  ==================================  ========  ====================================  ======================================
+D1    The trim range covered 2.3 sigma    blocker   Trim unit three times larger (LSB     trim bench over 30 samples
+      a side, and the 30-sample run                 0.08 fC at ff_cold). Each sample      (trimmed_spread, untrimmed_spread,
+      picked codes 0 and 31.                        prints its thresholds at code 0 and   code, code0_fc, code31_fc),
+                                                    code 31, and the datasheet gives the  ``make sweeps`` (trim_corners.log,
+                                                    coverage in sigma at every corner     coverage table), ``make code-ends``
+D2    The recovery after 4 pC had no      major     Recovery bisected to 50 ns, with and  overload bench (overload_recovery,
+      margin at the slow corners, and               without 1 uA of leakage, the vref     overload_recovery_leakage, a row of
+      2.5 us with 1 uA at ss_cold.                  filter of the postamp cut to          the project), design failures 5.3
+                                                    0.25 MOhm with 24 pF
+D3    -20 fC gave a false hit 43 to       major     The swing comes from charge that the  ``make limits`` (limits_othersign.log),
+      127 ns later at every corner.                 up clamp passes around Cf2 and that   function bench keeps its -4 fC case,
+                                                    returns through Cf2. One attempt is   design failures 5.4
+                                                    recorded. The largest charge without
+                                                    a hit is stated in the datasheet.
+D4    30 mV of supply ripple at 10 MHz    major     The array gives its logic its own     psrr bench (supply_rejection,
+      swings post_out by 76 mV.                     supply (not built yet). The path was  stretch), ``make sweeps``
+                                                    traced node by node and a second      (psrr_nodes.log), design failures 3
+                                                    attempt is recorded. The row stays
+                                                    pending.
+D5    At 5 uA of leakage the channel      minor     None. The datasheet states the        ``make limits`` (limits_leakage.log)
+      stops at ss_hot.                              leakage range over which hits are
+                                                    detected.
+D6    2 fC every 100 ns at ss_hot gives   minor     None. The datasheet states the rates  ``make limits`` (limits_rate.log)
+      12 hits of 40.                                at which 2 and 4 fC are detected.
+D7    The datasheet's pulse curve was     minor     The pulse shape run prints every      ``make sweeps`` (pulse_shape.log)
+      drawn from 8 ns samples.                      0.5 ns
+D8    Peaking time 0.6 ns inside the      major     Postamp bias from 5 to 6 uA, so the   pulse bench at every corner
+      limit at ss_hot.                              span sits 1.5 ns inside both limits   (peaking_time), design failures 5.2
+D9    The model matches the transistors   major     Not built yet. The model still fits   model bench (model_noise_agreement)
+      at 5 pF only, with a noise slope              its input capacitance at 5 pF alone,  at 5 pF only
+      of 138 e/pF against 103 e/pF.                 and its error at 2 and 10 pF is not
+                                                    printed.
+====  ==================================  ========  ====================================  ======================================
+
+5 Review of the array plan
+==========================
+
+The plan of the 32-channel array and its trim search was reviewed before
+any of it was built. Only A2 is built so far. The following table lists the
+findings and their state.
+
+====  ==================================  ========  ====================================  ======================================
+Item  Failing case                        Severity  Fix                                   Covered by
+====  ==================================  ========  ====================================  ======================================
+A1    The search decides before a code    major     A settle time after each bit change,  Not built yet (array bench, rows
+      step settles, and a check at 1.5              every code read back through sdo,     array_function_typical and
+      and 0.6 fC passes 9 LSB either way.           each channel checked at 1 fC plus     array_function_corners, pending)
+                                                    and minus 2 LSB
+A2    The trim-range example failed its   major     The 4 sigma rule at the corner of     trim bench (code0_fc, code31_fc),
+      own rule, and the offset gain is              the smallest LSB, the factor 5 in     design notes 6.1, ``make code-ends``
+      5, not 3.                                     the budget, code 0 and 31 rechecked
+A3    A shared vref settles in 100 to     major     vref through a follower in the bias   Not built yet (bias_startup,
+      180 us.                                       block, loaded by 32 filters after a   pending)
+                                                    supply ramp
+A4    The column could not tile, and      major     Column without the bias block, bias   Not built yet (channel_function,
+      the rails dropped 49 mV.                      as currents, rails on met5 fed at     pending)
+                                                    both ends
+A5    The array rows take about half of   major     Both rows from the same runs, short   Not built yet (array rows, pending)
+      the CI time.                                  settle and strobe times, a timed
+                                                    ss_hot run first
+====  ==================================  ========  ====================================  ======================================
+
+6 Review of the drawn layout
+============================
+
+The layout scripts, their GDS and the extracted netlists were read ahead of
+the channel column. None of these findings is fixed yet. They belong to the
+column and are listed so that the table names every finding.
+
+====  ==================================  ========  ====================================  ======================================
+Item  Failing case                        Severity  Fix                                   Covered by
+====  ==================================  ========  ====================================  ======================================
+E1    The comparator's output stage       blocker   Own supply pair (vddd, vssd) for the  Not built yet (channel_function,
+      shares the analog supplies, and               output inverters and the hysteresis   pending)
+      the preamp input shares its                   switch, a quiet return for the input
+      return.                                       device, a bench with rail resistance
+E2    The preamp loop closes outside      major     Close it inside the preamp with a     Not built yet (preamp configuration)
+      the block, near in.                           grounded shield
+E3    The input device's gate             major     Two rows of W 5 fingers, strap fed    Not built yet (noise budget by hand)
+      resistance is about 25 Ohm.                   at its middle
+E4    The post_out wire is part of the    major     Fixed block alignment and layer,      Not built yet (pulse bench on the
+      postamp's shaping capacitance.                load capacitor resized                extracted column)
+E5    The preamp's 240 uA reaches its     minor     Via arrays at the ring, met5 supply   Not built yet (preamp configuration)
+      loads through single via cuts.                over the load row
+====  ==================================  ========  ====================================  ======================================
