@@ -11,23 +11,7 @@ from parts import Drawing  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 d = Drawing("comparator")
-
-
-def column(x, y1, y2):
-    """An m1 column strip, as wide as the drawer's, from y1 to y2."""
-    d.rect("m1", x - 0.115, y1, x + 0.115, y2)
-
-
-def contact(x, y):
-    """An mcon joining an li bar to an m1 column that crosses it."""
-    d.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    d.rect("m1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-
-
-def bar_reach(bar, x):
-    """Widen an li gate bar sideways so that it reaches x."""
-    x1, y1, x2, y2 = bar["box"]
-    d.rect("li", min(x1, x - 0.1), y1, max(x2, x + 0.1), y2)
+column, contact, bar_reach = d.column, d.contact, d.bar_reach
 
 
 # ----------------------------------------------------------------------------

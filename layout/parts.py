@@ -88,6 +88,20 @@ class Drawing:
         self.cell.shapes(self.layer(short)).insert(db.DBox(x1, y1, x2, y2))
         return (x1, y1, x2, y2)
 
+    def column(self, x, y1, y2):
+        """An m1 column strip, as wide as a transistor's, from y1 to y2."""
+        self.rect("m1", x - 0.115, y1, x + 0.115, y2)
+
+    def contact(self, x, y):
+        """An mcon joining an li bar to an m1 column that crosses it."""
+        self.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.rect("m1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+    def bar_reach(self, bar, x):
+        """Widen an li gate bar sideways so that it reaches x."""
+        x1, y1, x2, y2 = bar["box"]
+        self.rect("li", min(x1, x - 0.1), y1, max(x2, x + 0.1), y2)
+
     def cuts(self, short, x1, y1, x2, y2, size, space):
         """An array of square cuts, centred in the box, as many as fit."""
         pitch = size + space
