@@ -11,10 +11,16 @@
 xrnb     nb_post  nbf      vss   sky130_fd_pr__res_high_po_0p35 l=2000
 xcnb     vss      nbf      vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* vref, 1 MOhm and 6 pF, corner near 26 kHz
-xrref    vref     vreff    vss   sky130_fd_pr__res_high_po_0p35 l=1000
+* vref, 0.25 MOhm and 24 pF, corner near 26 kHz
+xrref    vref     vreff    vss   sky130_fd_pr__res_high_po_0p35 l=250
 xcref1   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcref2   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcref3   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcref4   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcref5   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcref6   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcref7   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcref8   vss      vreff    vss      vss   sky130_fd_pr__nfet_01v8     w=20    l=20   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ----------------------------------------------------------------------------
 * Cascode bias

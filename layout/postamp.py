@@ -46,7 +46,7 @@ def bar_via(bar, x, hi="m1"):
 XF      = 2.5
 YR      = 60.0
 PITCH   = 1.0
-RING_IN = (1.0, 1.0, 136.0, 115.0)
+RING_IN = (1.0, -11.09, 136.0, 115.0)
 
 pads = {}
 
@@ -78,9 +78,10 @@ COL_R3   = 62
 COL_R1   = 72
 COL_R2   = 112
 
+# rref ends in two short segments, so that vreff leaves at the bottom edge
 dummy(0)
 arm(COL_RNB, [50] * 40)
-arm(COL_RREF, [50] * 20)
+arm(COL_RREF, [50] * 4 + [25] * 2)
 dummy(61)
 arm(COL_R3, [50] * 10)
 arm(COL_R1, [49] * 40)
@@ -96,7 +97,7 @@ def pad(col):
 P_NB_POST = pad(COL_RNB)
 P_NBF     = pad(COL_RNB + 39)
 P_VREF    = pad(COL_RREF)
-P_VREFF   = pad(COL_RREF + 19)
+P_VREFF   = pad(COL_RREF + 5)
 P_VREFF3  = pad(COL_R3)
 P_TAP3    = pad(COL_R3 + 9)
 P_TAP1    = pad(COL_R1)
@@ -115,6 +116,7 @@ hline("m3", X_TAP_JOIN, RING_IN[2] - 0.6, P_TAP1[1], 0.3)
 
 # vreff: rref and R3 joined below the dummy between them
 Y_VREFF_JOIN = 59.2
+Y_VREFF_RUN = 57.5
 vline("m1", P_VREFF[0], Y_PAD_LOW + 0.1, Y_VREFF_JOIN - 0.115)
 vline("m1", P_VREFF3[0], Y_PAD_LOW + 0.1, Y_VREFF_JOIN - 0.115)
 hline("m1", P_VREFF[0] - 0.115, P_VREFF3[0] + 0.115, Y_VREFF_JOIN, 0.23)
@@ -140,10 +142,33 @@ d.tap("p", 22.5, Y_CAP_TOP_TAP, 86.0, Y_CAP_TOP_TAP + 0.41, metal=False)
 for x in cnb["cols"] + cref["cols"]:
     vline("m1", x, Y_CAP, Y_CAP_TOP_TAP + 0.2)
     d.via(x, Y_CAP_TOP_TAP + 0.205, "li", "m1")
-d.tap("p", 22.5, Y_CAP_TAP, 86.0, Y_CAP_TAP + 0.41)
-hline("m1", RING_IN[0], 22.5, Y_CAP_TAP + 0.205, 0.41)
+d.tap("p", RING_IN[0], Y_CAP_TAP, 86.0, Y_CAP_TAP + 0.41)
 for x in cnb["cols"] + cref["cols"]:
     vline("m1", x, Y_CAP_TAP + 0.2, Y_CAP)
+
+# Six more vreff fingers in two rows below, their gate bars facing a tap row
+# between them. The middle tap keeps every drain within the 15 um of LU.2.
+X_CREF = 2.3
+Y_CREF_A = 13.01
+Y_CREF_B = -9.8
+Y_CREF_TAP = 11.4
+cref_a = d.mos(X_CREF, Y_CREF_A, "n", 20, 20, ["vreff"] * 3, ["vss"] * 4, bars={"vreff": "bottom"})
+cref_b = d.mos(X_CREF, Y_CREF_B, "n", 20, 20, ["vreff"] * 3, ["vss"] * 4, bars={"vreff": "top"})
+d.tap("p", RING_IN[0], Y_CREF_TAP, cref_a["x"][1] + 0.2, Y_CREF_TAP + 0.41)
+for x in cref_a["cols"]:
+    vline("m1", x, Y_CAP_TAP + 0.2, Y_CREF_A)
+for x in cref_b["cols"]:
+    vline("m1", x, RING_IN[1] - 0.2, Y_CREF_B)
+
+# vreff: both bars strapped in met1 and contacted at every finger, met2 up
+# past the capacitor tap to the rref end
+for mos in (cref_a, cref_b):
+    bar = mos["bars"]["vreff"]
+    hline("m1", bar["box"][0], bar["box"][2], bar["y"], 0.23)
+    for left, right in zip(mos["cols"], mos["cols"][1:]):
+        d.via((left + right) / 2, bar["y"], "li", "m1")
+    d.via(P_VREFF[0], bar["y"], "m1", "m2")
+vline("m2", P_VREFF[0], cref_b["bars"]["vreff"]["y"], Y_VREFF_RUN, 0.26)
 
 # ----------------------------------------------------------------------------
 # Coupling and feedback capacitors
@@ -216,7 +241,6 @@ d.rect("m3", X_SUM_DROP - 0.3, sum_bar["y"], X_SUM_DROP + 0.3, PLATE_BOTTOM + 0.
 
 # vreff: bar contacted past the left end, up in met3 to the capacitors
 X_VREFF = 95.2
-Y_VREFF_RUN = 57.5
 bar_via(pair["bars"]["vreff"], X_VREFF, "m3")
 vline("m3", X_VREFF, pair["bars"]["vreff"]["y"], Y_VREFF_RUN, 0.3)
 d.via(X_VREFF, Y_VREFF_RUN, "m2", "m3")
@@ -462,6 +486,6 @@ d.label("m3", "tap", RING_IN[2] - 0.8, P_TAP1[1], half=0.15)
 d.label("m1", "post_out", X_POST, Y_POST_PIN)
 d.label("m1", "fb", X_POST, Y_FB)
 d.label("m3", "vdd", X_VDD, 40.0, half=0.15)
-d.label("m1", "vss", ring[0] + 0.2, ring[1] + 0.2)
+d.label("m1", "vss", ring[0] + 0.2, 0.79)
 
 d.write(os.path.join(ROOT, "build", "gds", "postamp.gds"))
