@@ -13,7 +13,7 @@ CORNER ?= tt
 BLOCKS = preamp postamp comparator trimdac
 GDS    = $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: setup test pytest signoff layout images bench block crossings sweeps code-ends schematic plots pending clean
+.PHONY: setup test pytest signoff layout images bench block crossings sweeps code-ends limits schematic plots pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
