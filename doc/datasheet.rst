@@ -20,8 +20,8 @@ makes the postamp reference.
     in -> preamp -> Cc -> postamp (T feedback, trim DAC at tap) -> comparator -> hit
                                        ^ vref, bias currents from the bias block
 
-The preamp, postamp and comparator are drawn and extracted. The bias block
-and the trim DAC are still schematics, and the top level is not drawn yet.
+The preamp, postamp, comparator and trim DAC are drawn and extracted. The
+bias block is still a schematic, and the top level is not drawn yet.
 
 2 Pins
 ======
@@ -62,8 +62,9 @@ Sign-off corners       tt (1.8 V, 27 C), ss with high R and C at 1.62 V and
 =============
 
 The following table gives the worst value of every row of the specification
-at each corner, first with the preamp, postamp and comparator extracted and
-then with every block as its schematic (extracted / schematic). The
+at each corner, first with the preamp, postamp, comparator and trim DAC
+extracted and then with every block as its schematic (extracted /
+schematic). The
 extracted figures are from ``signoff run signoff/whastrip.toml`` and the
 schematic ones from ``make schematic`` (``signoff run benches/schematic.toml``,
 recorded in ``doc/runs/schematic_values.csv``). Rows given at the typical
@@ -74,9 +75,10 @@ model figures are blank.
 .. include:: datasheet_results.rst
 
 The supply rejection is a stretch row, which the design does not meet. The
-recovery after 4 pC is found on a grid of 0.5 us, so 2.5 us at ss_cold and
-ss_hot means that a 4 fC pulse 2.0 us after the overload was missed and one
-2.5 us after it was seen.
+recovery after 4 pC is the shortest delay of a 4 fC pulse from which every
+longer delay gives its hit, found by bisection to 50 ns, with the strip and
+the overload's injection capacitor holding 5 pF together. The row with
+1 uA of leakage is a row of the project.
 
 The drawn blocks have the following sizes and extracted wiring
 (``signoff run`` of each block's configuration).
@@ -88,6 +90,36 @@ preamp      9240        618               phase margin 77.3 deg (ff_cold, 5 pF)
 postamp     15658       375               phase margin 75.3 deg (ss_cold)
 comparator  3723        111               0 wrong hit decisions at every corner
 ==========  ==========  ================  =============================================
+
+4.1 Trim range
+--------------
+
+The trim DAC lowers the baseline by one LSB per code, and the production
+procedure picks the code whose threshold lies nearest 1 fC. The following
+table gives, for 30 fixed-seed mismatch samples at each corner, the LSB in
+charge, the spread of the threshold at mid-code, the codes picked, and how
+far the thresholds at code 0 and at code 31 lie from the mean untrimmed
+threshold, in units of its sigma (trim bench, ``make sweeps``,
+``trim_corners.log``, extracted core and trim DAC). The range must reach
+4 sigma on each side.
+
+.. include:: datasheet_trim.rst
+
+4.2 Limits of operation
+-----------------------
+
+Outside the conditions of section 3, the channel was run at tt, ss_hot and
+ff_cold with charges of the other sign up to 400 fC, with leakage up to
+5 uA and with trains of 2 and 4 fC up to 10 MHz (``make limits``,
+``doc/runs/limits_*.log``, extracted core and trim DAC). A charge of the
+other sign past the listed one gives one false hit 40 to 160 ns later,
+after the postamp's up clamp lets go. Leakage beyond about 2 uA drives the
+preamp output to the rail at tt and ss_hot, and the channel then stops
+without a stuck hit. A train shifts the AC-coupled baseline by its mean
+charge, so 2 fC pulses fall short of the threshold at high rates at
+ss_hot.
+
+.. include:: datasheet_limits.rst
 
 5 Typical curves
 ================
@@ -129,7 +161,7 @@ the threshold at 1 fC, at tt and ss_hot (make sweeps, ``walk_sweep.log``).
 
 The hit probability against charge of each of 30 mismatch samples at tt,
 at mid-code and at its trim code. Each threshold is from the trim bench
-(make sweeps, ``trim_tt.log``), and each curve is an erf whose width is the
+(make sweeps, ``trim_corners.log``), and each curve is an erf whose width is the
 ENC of the noise row at tt.
 
 5.5 Threshold distribution before and after trim
@@ -138,7 +170,7 @@ ENC of the noise row at tt.
 .. image:: img/threshold_trim.png
 
 The thresholds of the same 30 samples at mid-code and trimmed (make sweeps,
-``trim_tt.log``).
+``trim_corners.log``).
 
 6 Model and trim
 ================
@@ -177,10 +209,12 @@ function, from thresholds found by DC runs.
 7 Layout
 ========
 
-The three drawn blocks are shown below, from ``make images``.
+The four drawn blocks are shown below, from ``make images``.
 
 .. image:: img/layout_preamp.png
 
 .. image:: img/layout_postamp.png
 
 .. image:: img/layout_comparator.png
+
+.. image:: img/layout_trimdac.png

@@ -402,7 +402,22 @@ leakage (overload bench, scratch copy). Doubling the up clamp to W 2 L 2 on
 top of that gave 1.65 and 1.80 us, and the function bench at ff, 1.62 V,
 85 C still gave 0 errors, but the clamp was left as it is for its small
 gain. The filter change also lowers the offset gain of the T network from
-5 to 3.5. It was drawn into the postamp.
+5 to 3.5. It was drawn into the postamp, and on the extracted core the
+recovery at ss_cold went from 2.15 to 1.80 us, and from 2.35 to 1.95 us
+with 1 uA of leakage (overload bench, signoff sim).
+
+5.5 Undershoot above a tenth
+----------------------------
+
+With the stiffer vref filter, the rebound after a 4 fC pulse rose from
+8.0 to 9.9% of the peak to 10.4 to 12.2% (pulse bench, extracted core),
+above the tenth that the plan gives for Rf2 Cf2 (architecture section 6).
+The old 6 pF filter let vreff follow the tap during each pulse, which took
+part of the rebound away. No row holds the undershoot. The function bench
+gives 0 errors at every corner, and the rate at which 2 and 4 fC are still
+detected is recorded with the limits of operation (``make limits``). A
+longer Rf2 Cf2 would bring the undershoot back under a tenth but would
+give back part of the recovery margin, so it was left as it is.
 
 5.4 False hit after a charge of the other sign
 ----------------------------------------------

@@ -170,14 +170,16 @@ rerun at code 0 and code 31 at every corner (``make code-ends``), with 0
 errors for 0 to 10 fC and for 4 fC of the other sign (doc/runs).
 
 The larger LSB was chosen because it meets the rule with room at every
-corner and leaves the postamp layout as it is. The smaller spread stays
-open for the postamp's next layout revision, where it would also cut the
-tail of the vref filter after an overload (design failures, section 5.3).
-
-The trimdac_dc bench gives 4.66 to 4.85 nA per step over the corners on the
-drawn trim DAC (signoff run signoff/trimdac.toml), and the trim bench over
-30 samples (extracted core and trim DAC, ``make sweeps``,
-doc/runs/trim_corners.log) gives the coverage in the datasheet.
+corner and leaves the layout of the postamp as it was. The postamp's vref
+filter was then cut to 0.25 MOhm with 24 pF for the overload recovery
+(design failures, section 5.3), which also brought the offset gain to 3.5,
+so both routes are now in the design. The 30-sample trim run (extracted
+core and trim DAC, ``make sweeps``, doc/runs/trim_corners.log) gives an
+untrimmed sigma of 0.148 to 0.194 fC, codes 12 to 19 with a mean of 15.5
+to 15.8, a range of 8.6 to 10.8 sigma on each side, and a trimmed sigma of
+0.024 to 0.036 fC. With that much range, a later revision can bring the
+unit back down by a third or more, which would cut the quantisation at
+ss_hot to about 0.025 fC.
 
 7 Comparator
 ============
@@ -224,15 +226,16 @@ count hit edges only.
 10 Layout
 =========
 
-The preamp, postamp and comparator are drawn by ``layout/preamp.py``,
-``layout/postamp.py`` and ``layout/comparator.py`` with the shapes of
+The preamp, postamp, comparator and trim DAC are drawn by
+``layout/preamp.py``, ``layout/postamp.py``, ``layout/comparator.py`` and
+``layout/trimdac.py`` with the shapes of
 ``layout/parts.py``: transistor rows with a gate bar on one side, tap rings,
 straight res_high_po_0p35 segments joined in met1, and MIM capacitors with a
 2 um met4 pad on the top plate. Each block passes KLayout's and Magic's DRC,
 Magic's extraction and netgen's LVS in its own configuration (signoff run of
-signoff/preamp.toml, postamp.toml and comparator.toml), and the channel
-configuration simulates the three extracted netlists, with the bias block
-and the trim DAC still as schematics.
+signoff/preamp.toml, postamp.toml, comparator.toml and trimdac.toml), and
+the channel configuration simulates the four extracted netlists, with the
+bias block still as its schematic.
 
 The schematic carries no wire load inside a block. The top level keeps its
 estimates between blocks (0.2 pF on in, 15 fF on pre_out and on post_out,
@@ -244,8 +247,9 @@ each net (pex, signoff run of each block configuration).
 Block       wiring_fF         Nets that matter, fF
 ==========  ================  ===================================================
 preamp      617.6             in 38.5, pre_out 53.7, fb 3.5 (1.9 of it to in)
-postamp     374.5             sum 21.9, post_out 3.5, fb 8.1, tap 7.9
+postamp     431               sum 21.9, post_out 3.5, fb 8.1, tap 7.9, vreff 66 more
 comparator  111.2             post_out 5.2, vth 4.0, dsig 10.2, dref 9.4, gain 4.5
+trimdac     760.4             tap 3.3, pgate 150 (123 to vdd), pref 98
 ==========  ================  ===================================================
 
 10.1 Preamp
@@ -277,6 +281,12 @@ fingers with tied dummies, and the sources and sinks are ABBA rows as well.
 The up clamp has its own n-well and tap on fb. The cascodes and the load
 capacitor sit next to R2's fb end, so post_out and fb end 0.6 um apart.
 
+The six MOS capacitors that took the vref filter to 24 pF sit in the lower
+left corner in two rows of three around a substrate tap row, which Magic's
+latch-up rule needs within 15 um of their diffusion, and the vref filter
+resistor is now six segments (250 um). The block is 136 by 127 um
+(17303 um2).
+
 The load capacitor is only W 1 L 1 of gate (about 8 fF), so the 3.5 fF on
 post_out, the 8.1 fF on fb and the comparator's input count against it.
 Together with the tail and source change of the design failures (section
@@ -295,3 +305,21 @@ surrounds the block, with tap strips between the rows. The extracted
 comparator is slower than the schematic: 6.7 ns against 4.7 ns at 10 mV of
 overdrive and a walk of 3.5 ns against 2.3 ns (comparator bench, tt), about
 0.4 ns for each fF on gain.
+
+10.4 Trim DAC
+-------------
+
+The 31 output units and the 26 diode units share one array of 15 rows of
+six W 0.5 L 8 fingers, with a tied dummy at each end of every row and an
+n-well tap strip under each row. Pairs of units share a drain column. The
+MSB's eight pairs lie on a diagonal, point-symmetric about the centre, and
+the pairs of bits 1 to 3 and the diode are point-symmetric too, so the MSB
+and the rest share a centroid. Bit 0 is a single unit on the middle row.
+The nine divider units (eight in the diode, one output) form one row with
+tied dummies, beside the 1 uA copy. The bit inverters and switches sit
+under the array, one slice a bit, with the trim pins and tap on the bottom
+edge. The two filter resistors (14 and 20 segments) and the three W 20 L 20
+capacitors fill the top. The block is 57.8 by 168 um (9771 um2), and the
+trimdac_dc bench on its extracted netlist gives steps of 4.66 to 4.85 nA,
+the smallest at the MSB step, with no code below the one before it
+(signoff run signoff/trimdac.toml).

@@ -9,48 +9,50 @@ The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, every 
 
 ## 1 Results
 
-The table below gives every row of the specification as printed by `signoff run signoff/whastrip.toml` on this revision (4 corners, 30 fixed-seed mismatch samples for the trim rows). The preamp, postamp and comparator are drawn, and every channel bench simulates their netlists as Magic extracted them from the layout. The bias block and the trim DAC are not drawn yet and are simulated as schematics, so signoff's own table calls these rows "met on the schematic". The last column names the bench, and "extracted core" means the three drawn blocks were extracted in that run.
+The table below gives every row of the specification as printed by `signoff run signoff/whastrip.toml` on this revision (4 corners, 30 fixed-seed mismatch samples for the trim rows). The preamp, postamp, comparator and trim DAC are drawn, and every channel bench simulates their netlists as Magic extracted them from the layout. The bias block is not drawn yet and is simulated as its schematic, so signoff's own table calls these rows "met on the schematic". The last column names the bench, and "extracted core" means the four drawn blocks were extracted in that run.
 
 | Row | Limit | tt | Worst corner | Met | Source |
 |-----|-------|----|--------------|-----|--------|
-| Peaking time, 4 fC | 15 to 25 ns | 21.2 ns | 24.4 ns (ss_hot), 18.2 ns (ff_cold) | yes | extracted core, pulse |
-| Noise at 5 pF | below 1000 e | 834 e | 898 e (ss_hot) | yes | extracted core, noise |
-| Time walk, 1.25 to 10 fC | below 16 ns | 12.7 ns | 14.6 ns (ss_hot) | yes | extracted core, walk |
-| Threshold spread after trim | below 0.06 fC rms | 0.0096 fC | 0.0134 fC (ss_hot) | yes | extracted core, trim, 30 samples |
-| Threshold spread before trim | printed | 0.228 fC | 0.274 fC (ss_hot) | printed | extracted core, trim, 30 samples |
-| Baseline shift at 1 uA leakage | below 10 mV | 0.0002 mV | 0.0003 mV (ss_cold, ff_cold) | yes | extracted core, leakage |
-| 4 fC gain loss at 1 uA leakage | below 10% | 0.13% | 0.91% (ss_cold) | yes | extracted core, leakage |
-| Recovery after 4 pC | below 2.5 us | 1.5 us | 2.5 us (ss_cold, ss_hot) | yes, on the last grid point | extracted core, overload |
-| Channel power | below 1.0 mW (tt) | 0.731 mW | tt only | yes | extracted core, power |
-| Supply rejection (stretch) | above 20 dB | -1.0 dB | -2.0 dB (ff_cold) | no | extracted core, psrr |
+| Peaking time, 4 fC | 15 to 25 ns | 20.1 ns | 23.2 ns (ss_hot), 17.2 ns (ff_cold) | yes | extracted core, pulse |
+| Noise at 5 pF | below 1000 e | 855 e | 921 e (ss_hot) | yes | extracted core, noise |
+| Time walk, 1.25 to 10 fC | below 16 ns | 11.8 ns | 13.7 ns (ss_hot) | yes | extracted core, walk |
+| Threshold spread after trim | below 0.06 fC rms | 0.031 fC | 0.036 fC (ss_hot) | yes | extracted core, trim, 30 samples |
+| Threshold spread before trim | printed | 0.168 fC | 0.194 fC (ss_hot) | printed | extracted core, trim, 30 samples |
+| Baseline shift at 1 uA leakage | below 10 mV | 0.0005 mV | 0.0005 mV (tt) | yes | extracted core, leakage |
+| 4 fC gain loss at 1 uA leakage | below 10% | 0.13% | 1.05% (ff_cold) | yes | extracted core, leakage |
+| Recovery after 4 pC | below 2.5 us | 1.05 us | 1.80 us (ss_cold) | yes | extracted core, overload |
+| Channel power | below 1.0 mW (tt) | 0.759 mW | tt only | yes | extracted core, power |
+| Supply rejection (stretch) | above 20 dB | -1.5 dB | -2.5 dB (ff_cold) | no | extracted core, psrr |
 | Function, typical | 0 errors | 0 | tt only | yes | extracted core, function |
 | Function, every corner | 0 errors | 0 | 0 | yes | extracted core, function |
 | Preamp phase margin, 1 and 5 pF | above 45 deg | 79.9 deg (5 pF) | 77.3 deg (ff_cold, 5 pF) | yes | extracted preamp, preamp_loop |
-| Postamp phase margin | above 45 deg | 82.1 deg | 75.3 deg (ss_cold) | yes | extracted postamp and comparator, postamp_loop |
+| Postamp phase margin | above 45 deg | 81.8 deg | 75.0 deg (ss_cold) | yes | extracted postamp and comparator, postamp_loop |
 | Start-up | 0 errors | 0 | 0 | yes | extracted core, startup |
-| Model noise against transistors | below 10% | 1.0% | 3.4% (ss_hot) | yes | model from block runs against the extracted core, model |
+| Model noise against transistors | below 10% | 0.3% | 2.5% (ss_hot) | yes | model from block runs against the extracted core, model |
 
-The project adds two rows of its own on the overload, both from the overload bench: the 4 pC charge must give exactly one hit (1 at every corner), and the postamp may swing no more than 10 mV below its baseline from 1.5 to 2.5 us after it (0 mV at every corner). The recovery is found on a grid of 0.5, 1, 1.5, 2 and 2.5 us, so at ss_cold and ss_hot it lies between 2.0 and 2.5 us. On the schematic it was 2.0 us there.
+The project adds three rows of its own on the overload, all from the overload bench. The 4 pC charge must give exactly one hit (1 at every corner). The recovery with 1 uA of sensor leakage must also stay below 2.5 us (1.10 us at tt, 1.95 us at ss_cold). The postamp may swing no more than 10 mV below its baseline from 1.5 to 2.5 us after the charge (0 mV at every corner). The overload bench finds each recovery by bisection to 50 ns, with the strip and the overload's injection capacitor holding 5 pF together.
 
-Each drawn block also has its own configuration, whose last line is SIGNOFF PASS in the same run: KLayout's and Magic's DRC, Magic's extraction and netgen's LVS, and the block's row on its extracted netlist at the four corners.
+Each drawn block also has its own configuration, whose last line is SIGNOFF PASS: KLayout's and Magic's DRC, Magic's extraction and netgen's LVS, and the block's row on its extracted netlist at the four corners.
 
 | Block | Area | Extracted wiring | Row, worst corner | Source |
 |-------|------|------------------|-------------------|--------|
 | preamp | 9240 um2 | 618 fF | phase margin 77.3 deg (ff_cold, 5 pF) | signoff run signoff/preamp.toml |
-| postamp | 15658 um2 | 375 fF | phase margin 75.3 deg (ss_cold) | signoff run signoff/postamp.toml |
+| postamp | 17303 um2 | 431 fF | phase margin 75.0 deg (ss_cold) | signoff run signoff/postamp.toml |
 | comparator | 3723 um2 | 111 fF | 0 wrong hit decisions at every corner | signoff run signoff/comparator.toml |
+| trimdac | 9771 um2 | 760 fF | 0 codes below the one before at every corner | signoff run signoff/trimdac.toml |
 
 The comparator's configuration also plants a layout fault, its post_out and vth labels swapped (`tests/faults/comparator_pins_swapped.patch`), which LVS catches.
 
 ![preamp layout](doc/img/layout_preamp.png)
 ![postamp layout](doc/img/layout_postamp.png)
 ![comparator layout](doc/img/layout_comparator.png)
+![trim DAC layout](doc/img/layout_trimdac.png)
 
-The supply rejection is a stretch row and gates nothing. It is 59 dB at 1 kHz on the schematic but falls to about 0 dB between 10 and 30 MHz, inside the pulse band, where supply ripple on the preamp output passes the coupling capacitor and takes the postamp's gain. The spread before trim (about 10 mV at post_out) is twice the plan's budget of 0.12 fC, mostly from the comparator (4.1 mV rms) and the postamp offset, which the T network multiplies by 3. The trim still covers it in every sample of the run.
+The trim range reaches 8.6 to 10.8 sigma of the untrimmed spread on each side of its mean at every corner, and the 30-sample run picks codes 12 to 19 (datasheet, section 4.1). The supply rejection is a stretch row and gates nothing. It is about 40 dB at 1 kHz but falls to about 0 dB from 10 to 30 MHz, where the preamp's own supply reaches pre_out at -17 to -20 dB and the postamp's gain carries it to post_out. Two recorded attempts each gained about 4 dB and were not kept.
 
-The channel configuration also plants two circuit faults, each caught by its row: the comparator's inputs swapped at the top level (function_typical) and the preamp feedback resistor drawn and netlisted ten times short (noise). `signoff/pending`, which `make test` prints, holds only the unmet supply rejection stretch row, and the last line of `signoff run signoff/whastrip.toml` is SIGNOFF PASS. The bias block, the trim DAC and the top level are still schematics, and signoff's table marks the channel rows "on the schematic" for that reason.
+The channel configuration also plants two circuit faults, each caught by its row: the comparator's inputs swapped at the top level (function_typical) and the preamp feedback resistor drawn and netlisted ten times short (noise). `signoff/pending`, which `make test` prints, holds the unmet supply rejection stretch row and, under keys that signoff does not judge, the rows of the bias block, the channel column and the 32-channel array that are not built yet. The last line of `signoff run signoff/whastrip.toml` is SIGNOFF PASS.
 
-The design notes (`doc/design_notes.rst`) hold the hand calculations and the floorplans, `doc/design_review.rst` the review findings and the run that covers each, and `doc/design_failures.rst` each failure met on the way.
+The datasheet (`doc/datasheet.rst`) also states the limits of operation: the charge of the other sign, the leakage and the rate up to which hits are still right. The design notes (`doc/design_notes.rst`) hold the hand calculations and the floorplans, `doc/design_review.rst` the review findings and the run that covers each, and `doc/design_failures.rst` each failure met on the way.
 
 ## 2 Set-up and tests
 
@@ -59,4 +61,14 @@ The project needs the sign-off command `signoff`, with ngspice 45 and the SKY130
     make setup     # installs the Python packages (numpy, scipy, matplotlib, pytest, and klayout where $PYTHON_EXE lacks it)
     make test      # pytest, signoff/pending, the layouts, then signoff run on each configuration
 
-`make test` is the test command that CI (`.ci/run`) calls. `make layout` draws the three blocks into `build/gds/` with the klayout Python module ($PYTHON_EXE where it has the module), and `make images` writes the layout plots in `doc/img/`. `make sweeps` (ENC against sensor capacitance, pulse shapes, time walk against charge, the trim run at tt) and `make schematic` (every row on the schematics) record their runs in `doc/runs/`, and `make plots` draws the datasheet's curves and results table from those records and the last `signoff run signoff/whastrip.toml`. `make crossings` runs the block benches and the pulse and function benches at corners that cross the transistor, passive and supply corners, outside CI, and records its output in `doc/runs/crossings.log`. While designing, `make bench BENCH=pulse CORNER=tt` runs one channel bench at one corner, and `make block BENCH=bias_dc CORNER=tt` one block bench (bias_dc, trimdac_dc, comparator, postamp_loop).
+`make test` is the test command that CI (`.ci/run`) calls. `make layout` draws the four blocks into `build/gds/` with the klayout Python module ($PYTHON_EXE where it has the module), and `make images` writes the layout plots in `doc/img/`. The following make targets run outside CI and record their runs, failures included, in `doc/runs/`:
+
+| Target | What it records |
+|--------|-----------------|
+| `make sweeps` | ENC against sensor capacitance, pulse shapes at 0.5 ns, time walk against charge, the 30-sample trim run at every corner, the supply transfer node by node |
+| `make code-ends` | the function bench at trim code 0 and code 31, every corner |
+| `make limits` | charges of the other sign, leakage up to 5 uA and rates up to 10 MHz, at tt, ss_hot and ff_cold |
+| `make schematic` | every row on the schematics |
+| `make crossings` | the block benches and the pulse and function benches at corners that cross the transistor, passive and supply corners |
+
+`make plots` draws the datasheet's curves and tables from those records and the last `signoff run signoff/whastrip.toml`. While designing, `make bench BENCH=pulse CORNER=tt` runs one channel bench at one corner, and `make block BENCH=bias_dc CORNER=tt` one block bench (bias_dc, trimdac_dc, comparator, postamp_loop).
