@@ -64,8 +64,7 @@ Sign-off corners       tt (1.8 V, 27 C), ss with high R and C at 1.62 V and
 The following table gives the worst value of every row of the specification
 at each corner, first with the preamp, postamp, comparator and trim DAC
 extracted and then with every block as its schematic (extracted /
-schematic). The
-extracted figures are from ``signoff run signoff/whastrip.toml`` and the
+schematic). The extracted figures are from ``signoff run signoff/whastrip.toml`` and the
 schematic ones from ``make schematic`` (``signoff run benches/schematic.toml``,
 recorded in ``doc/runs/schematic_values.csv``). Rows given at the typical
 corner alone are blank elsewhere. The trim rows are the spread over 30
@@ -87,8 +86,9 @@ The drawn blocks have the following sizes and extracted wiring
 Block       Area, um2   Wiring, fF        Own row, worst corner
 ==========  ==========  ================  =============================================
 preamp      9240        618               phase margin 77.3 deg (ff_cold, 5 pF)
-postamp     15658       375               phase margin 75.3 deg (ss_cold)
+postamp     17303       431               phase margin 75.0 deg (ss_cold)
 comparator  3723        111               0 wrong hit decisions at every corner
+trimdac     9771        760               0 codes below the one before, every corner
 ==========  ==========  ================  =============================================
 
 4.1 Trim range
@@ -124,8 +124,8 @@ ss_hot.
 5 Typical curves
 ================
 
-The curves below come from ``make sweeps`` on the extracted core, recorded in
-``doc/runs/``, and from the noise row of ``signoff run
+The curves below come from ``make sweeps`` on the extracted core and trim
+DAC, recorded in ``doc/runs/``, and from the noise row of ``signoff run
 signoff/whastrip.toml``. ``doc/plots.py`` draws them, and each names its
 run in its lower left corner.
 
@@ -144,7 +144,7 @@ The postamp output after 4 fC into 5 pF at each corner, from its baseline
 
 The ENC at tt for 2 to 10 pF at the input (make sweeps, ``enc_cdet.log``).
 It grows by about 100 e per pF. The limit of 1000 e applies at 5 pF, so the
-sweep's own check fails from 6 pF on, as its log records.
+sweep's own check fails from 8 pF on, as its log records.
 
 5.3 Time walk against charge
 ----------------------------
@@ -161,8 +161,8 @@ the threshold at 1 fC, at tt and ss_hot (make sweeps, ``walk_sweep.log``).
 
 The hit probability against charge of each of 30 mismatch samples at tt,
 at mid-code and at its trim code. Each threshold is from the trim bench
-(make sweeps, ``trim_corners.log``), and each curve is an erf whose width is the
-ENC of the noise row at tt.
+(make sweeps, ``trim_corners.log``), and each curve is an erf whose width
+is the ENC of the noise row at tt.
 
 5.5 Threshold distribution before and after trim
 ------------------------------------------------
@@ -179,23 +179,24 @@ The channel model (``model/channel.py``) takes its gain, time constants,
 noise densities, offsets and trim steps from block runs at each corner, made
 by the model bench (``benches/model.py``), and integrates its own noise
 densities through its own transfer function. The following table compares
-its predictions with the transistor runs (model bench and trim bench,
-``signoff sim`` at each corner, extracted core; the model's offsets come
-from 8 fixed-seed samples, the trim bench's from 30).
+its predictions with the transistor runs (model bench and trim bench of
+``signoff run signoff/whastrip.toml``, extracted core and trim DAC; the
+model's offsets come from 8 fixed-seed samples, the trim bench's from 30).
 
 ===========  ==========  ===============  ============  ===================  ===================
 Corner       Model ENC   Transistor ENC   Difference    Trimmed spread,      Untrimmed spread,
                                                         model / trim bench   model / trim bench
 ===========  ==========  ===============  ============  ===================  ===================
-tt           842 e       834 e            1.0%          0.0098 / 0.0096 fC   0.170 / 0.228 fC
-ss_cold      722 e       720 e            0.3%          0.0099 / 0.0099 fC   0.200 / 0.228 fC
-ss_hot       928 e       898 e            3.4%          0.0122 / 0.0134 fC   0.197 / 0.274 fC
-ff_cold      759 e       757 e            0.2%          0.0080 / 0.0071 fC   0.153 / 0.196 fC
+tt           857 e       855 e            0.3%          0.029 / 0.031 fC     0.215 / 0.168 fC
+ss_cold      739 e       743 e            0.6%          0.029 / 0.028 fC     0.220 / 0.175 fC
+ss_hot       945 e       921 e            2.5%          0.037 / 0.036 fC     0.255 / 0.194 fC
+ff_cold      772 e       777 e            0.6%          0.024 / 0.024 fC     0.188 / 0.148 fC
 ===========  ==========  ===============  ============  ===================  ===================
 
-The predicted S-curve width is the ENC in charge, 0.116 fC (ss_cold) to
-0.149 fC (ss_hot). The model's untrimmed spread is below the trim bench's,
-because its 8 samples and the trim bench's 30 draw different mismatch.
+The predicted S-curve width is the ENC in charge, 0.118 fC (ss_cold) to
+0.151 fC (ss_hot). The model's untrimmed spread is above the trim bench's,
+because its 8 samples and the trim bench's 30 draw different mismatch. Its
+trimmed spread is set by the LSB and follows the trim bench within 0.003 fC.
 
 In production, each channel's threshold is scanned with a fixed test charge
 at the trim codes, and ``python3 -m production.trimcodes`` fits an erf
