@@ -413,11 +413,16 @@ With the stiffer vref filter, the rebound after a 4 fC pulse rose from
 8.0 to 9.9% of the peak to 10.4 to 12.2% (pulse bench, extracted core),
 above the tenth that the plan gives for Rf2 Cf2 (architecture section 6).
 The old 6 pF filter let vreff follow the tap during each pulse, which took
-part of the rebound away. No row holds the undershoot. The function bench
-gives 0 errors at every corner, and the rate at which 2 and 4 fC are still
-detected is recorded with the limits of operation (``make limits``). A
-longer Rf2 Cf2 would bring the undershoot back under a tenth but would
-give back part of the recovery margin, so it was left as it is.
+part of the rebound away. No row holds the undershoot, and the function
+bench gives 0 errors at every corner. The same rebound follows a charge of
+the other sign, so 10 fC of the other sign now swings post_out 51 mV below
+its baseline at tt (41 mV before) and 65 mV at ff_cold, past the 1 fC
+threshold, and the largest such charge without a hit on the grid of
+``make limits`` fell from 10 to 4 fC at tt (it stays 10 fC at ss_hot and
+4 fC at ff_cold). The rates at which 2 and 4 fC are detected did not move.
+A longer Rf2 Cf2 would bring the undershoot back under a tenth but would
+give back part of the recovery margin, so it was left as it is, and the
+datasheet states the limits as measured.
 
 5.4 False hit after a charge of the other sign
 ----------------------------------------------

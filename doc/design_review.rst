@@ -124,19 +124,22 @@ D2    The recovery after 4 pC had no      major     Recovery bisected to 50 ns, 
                                                     0.25 MOhm with 24 pF
 D3    -20 fC gave a false hit 43 to       major     The swing comes from charge that the  ``make limits`` (limits_othersign.log),
       127 ns later at every corner.                 up clamp passes around Cf2 and that   function bench keeps its -4 fC case,
-                                                    returns through Cf2. One attempt is   design failures 5.4
-                                                    recorded. The largest charge without
-                                                    a hit is stated in the datasheet.
+                                                    returns through Cf2. One attempt is   design failures 5.4 and 5.5
+                                                    recorded, not kept. The largest
+                                                    charge without a hit (4 fC at tt and
+                                                    ff_cold, 10 fC at ss_hot) is stated
+                                                    in the datasheet.
 D4    30 mV of supply ripple at 10 MHz    major     The array gives its logic its own     psrr bench (supply_rejection,
       swings post_out by 76 mV.                     supply (not built yet). The path was  stretch), ``make sweeps``
                                                     traced node by node and a second      (psrr_nodes.log), design failures 3
                                                     attempt is recorded. The row stays
                                                     pending.
 D5    At 5 uA of leakage the channel      minor     None. The datasheet states the        ``make limits`` (limits_leakage.log)
-      stops at ss_hot.                              leakage range over which hits are
-                                                    detected.
+      stops at ss_hot.                              leakage range (2 uA at every corner
+                                                    run, 5 uA stops tt and ss_hot).
 D6    2 fC every 100 ns at ss_hot gives   minor     None. The datasheet states the rates  ``make limits`` (limits_rate.log)
-      12 hits of 40.                                at which 2 and 4 fC are detected.
+      12 hits of 40.                                at which 2 and 4 fC are detected
+                                                    (2 fC at 10 MHz, ss_hot: 13 of 120).
 D7    The datasheet's pulse curve was     minor     The pulse shape run prints every      ``make sweeps`` (pulse_shape.log)
       drawn from 8 ns samples.                      0.5 ns
 D8    Peaking time 0.6 ns inside the      major     Postamp bias from 5 to 6 uA, so the   pulse bench at every corner
