@@ -50,9 +50,13 @@ term that the model underestimates most. The span ratio of 1.36 stays well
 inside 25/15, but the remaining margin at ss_hot is only 0.3 ns.
 
 With the core drawn, the wiring slowed the pulse to 25.4 ns at ss_hot, and
-the postamp was recentred (design failures, section 4.8). The pulse bench
-now gives 18.2 ns at ff_cold, 21.2 ns at tt and 24.4 ns at ss_hot on the
-extracted core (signoff run).
+the postamp was recentred (design failures, section 4.8), to 18.2 ns at
+ff_cold, 21.2 ns at tt and 24.4 ns at ss_hot. The column's wiring still has
+to come, so the span was moved down by raising the postamp bias from 5 to
+6 uA (design failures, section 5.2). The pulse bench now gives 17.2 ns at
+ff_cold, 20.1 ns at tt, 20.8 ns at ss_cold and 23.2 ns at ss_hot on the
+extracted core and trim DAC (signoff run), at least 1.8 ns from both
+limits.
 
 2 Postamp gain
 ==============
@@ -101,16 +105,17 @@ coefficient density, plus a PTAT term of about 0.22 V, set as a ratio of
 identical resistors times the dVgs of two weak-inversion nfet banks with an
 area ratio of 3. Neither term follows the absolute resistor corner or vdd.
 Only the PTAT term passes a mirror, so mirror mismatch reaches vref scaled
-by 0.22 V. The following table gives the bias_dc bench figures on the
-schematic.
+by 0.22 V. The postamp's current I_post is three copies of the 2 uA PTAT
+diode current. The following table gives the bias_dc bench figures on the
+schematic (signoff sim benches/blocks.toml bias_dc, every corner).
 
 =========  ==========  ==========  ================
 Corner     vref, V     I_post, uA  vref PSRR 1 kHz
 =========  ==========  ==========  ================
-tt         0.950       4.96        48.6 dB
-ss_cold    0.940       4.01        46.7 dB
-ss_hot     0.987       4.99        39.9 dB
-ff_cold    0.918       4.95        51.4 dB
+tt         0.950       5.95        48.6 dB
+ss_cold    0.940       4.81        46.7 dB
+ss_hot     0.987       5.98        39.9 dB
+ff_cold    0.918       5.94        51.4 dB
 =========  ==========  ==========  ================
 
 Over 16 fixed-seed mismatch samples at tt, vref varied by 1.05 mV rms. The
