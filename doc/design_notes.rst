@@ -220,13 +220,11 @@ function benches at four more corners: ff at 1.62 V and 85 C, ss at -30 C
 and at 85 C with low R and C, and ff at -30 C with high R and C. Its log is
 in ``doc/runs/crossings.log``. A first run found a false hit in the
 function bench at ff, 1.62 V, 85 C, which led to the clamp change described
-in the design failures (section 2.9). The crossings now run on the drawn
-core, with the bias block and the trim DAC as schematics. The log holds the
-run made after the postamp change of the design failures (section 4.8), in
-which all 20 judged rows held at the four crossings and the peaking time
-spanned 18.6 to 23.0 ns. The function bench gained its check of the hit
-level at rest while that run was under way, so its earlier function runs
-count hit edges only.
+in the design failures (section 2.9). The log now holds the run on the
+drawn preamp, postamp, comparator and trim DAC, with the postamp bias at
+6 uA and the 24 pF vref filter, and the bias block as its schematic. All 20
+judged rows held at the four crossings, and the peaking time spanned 17.4
+to 21.6 ns.
 
 10 Layout
 =========
