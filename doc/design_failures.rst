@@ -365,7 +365,9 @@ the LSB is 0.08 fC at ff_cold. The hand numbers are in the design notes
 0.067 fC at ss_hot, above the row, because four draws of a quantisation of
 0.127 fC happened to land near its edges. The 30-sample run then gave
 0.028 to 0.040 fC with codes 11 to 21 at every corner (signoff sim, trim,
-extracted preamp, postamp and comparator, schematic trim DAC).
+extracted preamp, postamp and comparator, schematic trim DAC). After the
+vref filter change of section 5.3, which lowered the spread, the run on the
+drawn trim DAC gave 0.024 to 0.036 fC with codes 12 to 19 (signoff run).
 
 5.2 Peaking time with 0.6 ns of margin
 --------------------------------------
