@@ -76,8 +76,9 @@ model figures are blank.
 The supply rejection is a stretch row, which the design does not meet. The
 recovery after 4 pC is the shortest delay of a 4 fC pulse from which every
 longer delay gives its hit, found by bisection to 50 ns, with the strip and
-the overload's injection capacitor holding 5 pF together. The row with
-1 uA of leakage is a row of the project.
+the overload's injection capacitor holding 5 pF together. With 1 uA of
+leakage, a row of the project, it reads 1.10 us at tt, 1.95 us at ss_cold,
+1.90 us at ss_hot and 0.75 us at ff_cold (same signoff run, limit 2.5 us).
 
 The drawn blocks have the following sizes and extracted wiring
 (``signoff run`` of each block's configuration).
