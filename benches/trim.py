@@ -116,9 +116,9 @@ def control(*parts):
     return ".control\n" + "".join(parts) + ".endc"
 
 
-def main():
-    root = Path.cwd()
-    work = Path(os.environ["SIGNOFF_DIR"])
+def measure_sample(work, root):
+    """Thresholds of this corner's sample at every code, against the
+    corner's common vth, with the gain and the figures behind them."""
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -145,17 +145,29 @@ def main():
             ["trip_offset_v", "gain_v_per_fc", "mid_baseline_v"]
     fig = parse_figures(log, names)
     baselines = code_baselines({code: fig[f"baseline_{code}"] for code in SCANNED_CODES})
-    superposition_mv = (baselines[CODES - 1] - fig[f"baseline_{CODES - 1}"]) * 1e3
     offset = fig["trip_offset_v"]
-    thresholds = thresholds_fc(baselines, vth, offset, fig["gain_v_per_fc"])
+    return {
+        "vth_v": vth,
+        "gain_v_per_fc": fig["gain_v_per_fc"],
+        "offset_v": offset,
+        "baselines_v": baselines,
+        "superposition_mv": (baselines[CODES - 1] - fig[f"baseline_{CODES - 1}"]) * 1e3,
+        "thresholds_fc": thresholds_fc(baselines, vth, offset, fig["gain_v_per_fc"]),
+    }
+
+
+def main():
+    sample = measure_sample(Path(os.environ["SIGNOFF_DIR"]), Path.cwd())
+    baselines = sample["baselines_v"]
+    thresholds = sample["thresholds_fc"]
     code = pick_code(thresholds)
 
     lsb_mv = (baselines[0] - baselines[CODES - 1]) / (CODES - 1) * 1e3
-    print(f"vth_v = {vth:.6f}")
-    print(f"gain_mv_per_fc = {fig['gain_v_per_fc'] * 1e3:.4f}")
-    print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"vth_v = {sample['vth_v']:.6f}")
+    print(f"gain_mv_per_fc = {sample['gain_v_per_fc'] * 1e3:.4f}")
+    print(f"offset_mv = {sample['offset_v'] * 1e3:.4f}")
     print(f"lsb_mv = {lsb_mv:.4f}")
-    print(f"superposition_error_mv = {superposition_mv:.4f}")
+    print(f"superposition_error_mv = {sample['superposition_mv']:.4f}")
     print(f"code = {code}")
     print(f"code0_fc = {thresholds[0] - TARGET_FC:.6f}")
     print(f"code31_fc = {thresholds[CODES - 1] - TARGET_FC:.6f}")
