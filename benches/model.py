@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,15 @@ from simulation import code_scan, parse_figures, standard_cell  # noqa: E402,F40
 SAMPLE_SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 BIT_CODES    = [0, 1, 2, 4, 8, 16]
 MID_CODE     = 16
+
+# The preamp is fitted at the reference strip and its series noise at the
+# two others, where the model is also checked against the transistors.
+REFERENCE_STRIP = 5e-12
+OTHER_STRIPS    = [2e-12, 10e-12]
+
+# 50% point of the 1 ns calibration step, and the end of its measure window
+CALIBRATION_EDGE = 0.3005e-6
+CALIBRATION_END  = 0.6e-6
 
 
 # ----------------------------------------------------------------------------
@@ -60,6 +70,23 @@ def complex_columns(table, count):
     return frequency, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(count)]
 
 
+def peak_time(table, start, stop):
+    """Time of the lowest point between start and stop, from a parabola
+    through the lowest sample and its two neighbours."""
+    time, voltage = table[:, 0], table[:, 1]
+    inside = np.flatnonzero((time > start) & (time < stop))
+    if inside.size < 3:
+        raise ValueError(f"fewer than three samples between {start:g} and {stop:g} s")
+    lowest = inside[np.argmin(voltage[inside])]
+    if lowest in (inside[0], inside[-1]):
+        raise ValueError(f"pulse peak lies at the edge of its window, {time[lowest]:g} s")
+    around = slice(lowest - 1, lowest + 2)
+    curvature, slope, _ = np.polyfit(time[around] - time[lowest], voltage[around], 2)
+    if curvature <= 0:
+        raise ValueError(f"no minimum round {time[lowest]:g} s")
+    return time[lowest] - slope / (2 * curvature)
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -81,6 +108,10 @@ def deck(title, includes, body):
     return "\n".join([title, *[f".include {path}" for path in includes], body, ".end", ""])
 
 
+def spice_farad(value):
+    return f"{value * 1e12:g}p"
+
+
 # Bias block with the top level's wire loads, fed from the bench's 10 uA.
 BIAS = """\
 vdd     vdd     0       {vdd}
@@ -96,7 +127,7 @@ cwvref  vref    0       20f
 
 # Strip, pad and the injection capacitor of channel.inc, held at AC ground.
 SENSOR = """\
-cdet    in      0       5p
+cdet    in      0       STRIP
 cwin    in      0       200f
 xcinj   inj     in      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 vinj    inj     0       0
@@ -124,7 +155,7 @@ esum    sum     0       vref 0 1
 .control
 noise v(pre_out) iin dec 20 1k 1G
 setplot noise1
-wrdata preamp_noise.txt inoise_spectrum
+wrdata SPECTRUM inoise_spectrum
 .endc
 """
 
@@ -182,6 +213,24 @@ echo "comparator_offset_v = $&offset"
 """
 
 
+# cdet is a parameter of channel.inc. It is altered ahead of the noise
+# bench's own analyses, and reset brings it into the circuit.
+STRIP_CHANGE = """\
+.control
+alterparam cdet = STRIP
+reset
+.endc
+"""
+
+# The calibration transient is still the current plot when the noise bench
+# ends, so its pulse is written out for the peaking time.
+PULSE_DUMP = """\
+.control
+wrdata PULSE v(xdut.post_out)
+.endc
+"""
+
+
 def run(path, text, cwd):
     log = simulation.run(path, text, cwd)
     if re.search(r"(?im)^\s*error", log):
@@ -194,7 +243,8 @@ def run(path, text, cwd):
 # ----------------------------------------------------------------------------
 
 def signal_path(work, includes):
-    run(work / "signal.sp", deck("whastrip model signal path", includes, SIGNAL), work)
+    signal = SIGNAL.replace("STRIP", spice_farad(REFERENCE_STRIP))
+    run(work / "signal.sp", deck("whastrip model signal path", includes, signal), work)
     frequency, (v_in, v_pre, v_post) = complex_columns(read_table(work / "signal_ac.txt", 9), 3)
     preamp, preamp_error = fit.fit_preamp(frequency, v_pre, v_in)
     postamp, postamp_error = fit.fit_postamp(frequency, v_post, v_pre)
@@ -202,9 +252,14 @@ def signal_path(work, includes):
 
 
 def noise_densities(work, includes, preamp, temperature_k):
-    run(work / "preamp_noise.sp", deck("whastrip model preamp noise", includes, PREAMP_NOISE), work)
-    table = read_table(work / "preamp_noise.txt", 2)
-    white, flicker, preamp_error = fit.fit_series_noise(table[:, 0], table[:, 1], preamp, temperature_k)
+    runs = []
+    for strip in OTHER_STRIPS:
+        name = f"preamp_noise_{spice_farad(strip)}"
+        text = PREAMP_NOISE.replace("STRIP", spice_farad(strip)).replace("SPECTRUM", f"{name}.txt")
+        run(work / f"{name}.sp", deck("whastrip model preamp noise", includes, text), work)
+        table = read_table(work / f"{name}.txt", 2)
+        runs.append((strip - REFERENCE_STRIP, table[:, 0], table[:, 1]))
+    white, flicker, preamp_error = fit.fit_series_noise(runs, preamp, temperature_k)
 
     run(work / "postamp_noise.sp", deck("whastrip model postamp noise", includes, POSTAMP_NOISE), work)
     table = read_table(work / "postamp_noise.txt", 2)
@@ -231,11 +286,26 @@ def offset_samples(work, includes, header, supply):
     return samples
 
 
-def transistor_noise(work, includes, root):
-    """The channel noise bench, same corner."""
-    body = (root / "benches/noise.sp").read_text().split("\n", 1)[1]
-    log = run(work / "channel_noise.sp", deck("whastrip model channel noise", includes, body), root)
-    return parse_figures(log, ["enc_e"])["enc_e"]
+def noise_bench_body(root):
+    """The channel noise deck without its title line and .end."""
+    lines = (root / "benches/noise.sp").read_text().rstrip().splitlines()
+    if len(lines) < 3 or lines[-1].strip().lower() != ".end":
+        raise ValueError("the channel noise deck does not end with .end")
+    return "\n".join(lines[1:-1]) + "\n"
+
+
+def transistor_noise(work, includes, root, strip):
+    """ENC from the channel noise bench at one strip capacitance, same
+    corner, and the peaking time of its calibration pulse."""
+    name = f"channel_noise_{spice_farad(strip)}"
+    body = (STRIP_CHANGE.replace("STRIP", spice_farad(strip)) + noise_bench_body(root)
+            + PULSE_DUMP.replace("PULSE", str(work / f"{name}_pulse.txt")))
+    log = run(work / f"{name}.sp", deck("whastrip model channel noise", includes, body), root)
+    pulse = read_table(work / f"{name}_pulse.txt", 2)
+    if pulse[0, 0] > 0 or pulse[-1, 0] < CALIBRATION_END:
+        raise ValueError(f"{name}_pulse.txt does not hold the calibration transient")
+    peaking = peak_time(pulse, CALIBRATION_EDGE, CALIBRATION_END) - CALIBRATION_EDGE
+    return parse_figures(log, ["enc_e"])["enc_e"], peaking
 
 
 # ----------------------------------------------------------------------------
@@ -254,6 +324,14 @@ def model_enc(preamp, postamp, series, postamp_noise, temperature_k):
         frequency, channel.postamp_voltage_psd(frequency, *postamp_noise), transimpedance)
     gain_v_per_fc = channel.peak_response(transfer) * 1e-15
     return channel.enc_electrons(frequency, current, transfer), gain_v_per_fc, channel.peaking_time(transfer)
+
+
+def strip_changed(preamp, strip):
+    return replace(preamp, c_in=preamp.c_in + strip - REFERENCE_STRIP)
+
+
+def error_pct(model, transistor):
+    return 100 * abs(model - transistor) / transistor
 
 
 def spreads(samples, gain_v_per_fc):
@@ -287,9 +365,13 @@ def main():
     preamp, postamp, transfer_error = signal_path(work, includes)
     series, postamp_noise, density_error = noise_densities(work, includes, preamp, temperature_k)
     samples = offset_samples(work, [netlist, cell], header, supply)
-    transistor = transistor_noise(work, includes, root)
+    strips = [REFERENCE_STRIP, *OTHER_STRIPS]
+    transistor = {strip: transistor_noise(work, includes, root, strip) for strip in strips}
 
     enc, gain_v_per_fc, peaking = model_enc(preamp, postamp, series, postamp_noise, temperature_k)
+    other_enc = {strip: model_enc(strip_changed(preamp, strip), postamp, series, postamp_noise,
+                                  temperature_k)[0] for strip in OTHER_STRIPS}
+    transistor_enc, transistor_peaking = transistor[REFERENCE_STRIP]
     untrimmed, trimmed, lsb = spreads(samples, gain_v_per_fc)
     width_fc = channel.electrons_to_fc(enc)
 
@@ -298,6 +380,8 @@ def main():
     print(f"preamp_cf_ff = {preamp.cf * 1e15:.2f}")
     print(f"preamp_cin_pf = {preamp.c_in * 1e12:.3f}")
     print(f"preamp_rise_ns = {preamp.rise_time * 1e9:.2f}")
+    print(f"preamp_fz_mhz = {preamp.omega_z / (2 * math.pi) * 1e-6:.2f}")
+    print(f"preamp_fp_mhz = {preamp.omega_p / (2 * math.pi) * 1e-6:.2f}")
     print(f"postamp_gain = {postamp.gain:.3f}")
     print(f"postamp_tau2_ns = {postamp.tau2 * 1e9:.2f}")
     print(f"postamp_tau_hp_ns = {postamp.tau_hp * 1e9:.1f}")
@@ -308,10 +392,16 @@ def main():
     print(f"density_fit_error = {density_error:.4f}")
     print(f"model_gain_mv_per_fc = {gain_v_per_fc * 1e3:.3f}")
     print(f"model_peaking_ns = {peaking * 1e9:.2f}")
+    print(f"transistor_peaking_ns = {transistor_peaking * 1e9:.2f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"model_enc_e = {enc:.1f}")
-    print(f"transistor_enc_e = {transistor:.1f}")
-    print(f"noise_error_pct = {100 * abs(enc - transistor) / transistor:.2f}")
+    print(f"transistor_enc_e = {transistor_enc:.1f}")
+    print(f"noise_error_pct = {error_pct(enc, transistor_enc):.2f}")
+    for strip in OTHER_STRIPS:
+        tag = f"{strip * 1e12:g}pf"
+        print(f"model_enc_{tag}_e = {other_enc[strip]:.1f}")
+        print(f"transistor_enc_{tag}_e = {transistor[strip][0]:.1f}")
+        print(f"noise_error_{tag}_pct = {error_pct(other_enc[strip], transistor[strip][0]):.2f}")
     print(f"scurve_width_fc = {width_fc:.5f}")
     print(f"untrimmed_spread_fc = {untrimmed:.5f}")
     print(f"trimmed_spread_fc = {trimmed:.5f}")

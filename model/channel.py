@@ -7,6 +7,7 @@ All quantities are in SI units: farad, ohm, second, hertz, coulomb. Noise
 densities are one-sided power densities, A^2/Hz and V^2/Hz.
 """
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -62,30 +63,36 @@ class Rational:
 
 @dataclass
 class Preamp:
-    """Charge amplifier: A(s) = A0 / (1 + s / wa), feedback Yf = 1/Rf + s Cf.
+    """Charge amplifier: A(s) = A0 (1 + s/wz) / ((1 + s/wa)(1 + s/wp)),
+    feedback Yf = 1/Rf + s Cf.
 
     c_in is every capacitance at the input node except Cf: strip, pad,
-    injection capacitor and the input device.
+    injection capacitor and the input device. wz and wp are the pair that
+    the postamp adds in place, because above its own bandwidth its summing
+    node no longer holds Cc at virtual ground and the load on pre_out falls.
+    Left at infinity they drop out.
     """
     a0:      float
     omega_a: float
     rf:      float
     cf:      float
     c_in:    float
+    omega_z: float = math.inf
+    omega_p: float = math.inf
 
     def open_loop(self, s):
-        return self.a0 / (1 + s / self.omega_a)
+        return self.a0 * (1 + s / self.omega_z) / ((1 + s / self.omega_a) * (1 + s / self.omega_p))
 
     def feedback(self, s):
         return 1 / self.rf + s * self.cf
 
     def transimpedance(self):
-        """Vout / Iin = -1 / (Yf + (s Cin + Yf) / A)."""
-        g = 1 / self.rf
-        den = [(self.cf + self.c_in) / self.omega_a,
-               g / self.omega_a + self.cf * (self.a0 + 1) + self.c_in,
-               g * (self.a0 + 1)]
-        return Rational([-self.a0], den)
+        """Vout / Iin = -A / (Yf (1 + A) + s Cin), with A = N / D."""
+        num = self.a0 * np.array([1 / self.omega_z, 1])
+        den = np.polymul([1 / self.omega_a, 1], [1 / self.omega_p, 1])
+        total = np.polyadd(np.polymul([self.cf, 1 / self.rf], np.polyadd(den, num)),
+                           np.polymul([self.c_in, 0], den))
+        return Rational(-num, total)
 
     @property
     def decay_time(self):

@@ -10,12 +10,13 @@ from channel import Postamp, Preamp, parallel_current_psd
 # ----------------------------------------------------------------------------
 # Fit bands
 # ----------------------------------------------------------------------------
-# Below 100 kHz the preamp load gate filter lifts the open-loop gain, and
-# above 100 MHz second poles set in; neither reaches the shaped band.
-OPEN_LOOP_BAND = (1e5, 3e7)
-PREAMP_BAND    = (1e5, 1e8)
-POSTAMP_BAND   = (1e4, 1e8)
-NOISE_BAND     = (1e5, 3e8)
+# Below 100 kHz the load gate filter of the preamp lifts its open-loop gain,
+# and above 100 MHz second poles set in. Neither reaches the shaped band.
+OPEN_LOOP_BAND  = (1e5, 1e8)
+ADMITTANCE_BAND = (1e5, 1e8)
+PREAMP_BAND     = (1e5, 1e8)
+POSTAMP_BAND    = (1e4, 1e8)
+NOISE_BAND      = (1e5, 3e8)
 
 
 def band(frequency, limits):
@@ -23,6 +24,13 @@ def band(frequency, limits):
     if np.count_nonzero(selected) < 5:
         raise ValueError(f"fewer than five points between {limits[0]:g} and {limits[1]:g} Hz")
     return selected
+
+
+def finite(*arrays):
+    arrays = [np.asarray(array) for array in arrays]
+    if any(not np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("simulation data holds a non-finite value")
+    return arrays
 
 
 def log_fit(model, measured, frequency, start):
@@ -37,35 +45,63 @@ def log_fit(model, measured, frequency, start):
     return np.exp(result.x), np.sqrt(np.mean(result.fun ** 2))
 
 
+def log_error(model, measured):
+    ratio = np.log(model / measured)
+    return np.sqrt(np.mean(np.concatenate([ratio.real, ratio.imag]) ** 2))
+
+
 # ----------------------------------------------------------------------------
 # Preamp
 # ----------------------------------------------------------------------------
 
-def fit_preamp(frequency, v_out, v_in, i_in=1.0):
-    """Preamp from one AC run with a current into its input.
+def input_admittance(frequency, v_out, v_in, i_in=1.0):
+    """Rf, Cf and Cin from the current balance at the input node.
 
-    A(s) = -Vout/Vin gives A0 and wa. With A known, Rf follows from the low
-    frequency transimpedance, and Cf and Cin from its fall.
+    I/Vin = s Cin + (1/Rf + s Cf)(1 + A) with A = -Vout/Vin taken from the
+    same run, so no model of the amplifier enters. The balance is linear in
+    Cin, 1/Rf and Cf and is solved as it stands, each point divided by its
+    own I/Vin.
     """
-    frequency = np.asarray(frequency)
-    gain = -np.asarray(v_out) / np.asarray(v_in)
+    frequency, v_out, v_in = finite(frequency, v_out, v_in)
+    selected = band(frequency, ADMITTANCE_BAND)
+    s = 2j * np.pi * frequency[selected]
+    loop = 1 - v_out[selected] / v_in[selected]
+    admittance = i_in / v_in[selected]
+    matrix = np.column_stack([s, loop, s * loop]) / admittance[:, None]
+    target = np.ones(matrix.shape[0])
+    (c_in, conductance, cf), *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                                  np.concatenate([target, 0 * target]), rcond=None)
+    if min(c_in, conductance, cf) <= 0:
+        raise ValueError(f"input balance gives Cin {c_in:.3g} F, 1/Rf {conductance:.3g} S, "
+                         f"Cf {cf:.3g} F, and all must be positive")
+    return 1 / conductance, cf, c_in
+
+
+def fit_preamp(frequency, v_out, v_in, i_in=1.0):
+    """Preamp from one AC run with a current into its input, the postamp
+    in place.
+
+    Rf, Cf and Cin come from the input node alone, and A0, wa, wz and wp
+    from A(s) = -Vout/Vin.
+    """
+    frequency, v_out, v_in = finite(frequency, v_out, v_in)
+    rf, cf, c_in = input_admittance(frequency, v_out, v_in, i_in)
+
+    gain = -v_out / v_in
     selected = band(frequency, OPEN_LOOP_BAND)
     a0_start = np.abs(gain[selected][0])
     pole_start = 2 * np.pi * frequency[selected][np.argmin(np.abs(np.abs(gain[selected]) - a0_start / np.sqrt(2)))]
-    (a0, omega_a), open_loop_error = log_fit(
-        lambda p, s: p[0] / (1 + s / p[1]),
-        gain[selected], frequency[selected], [a0_start, pole_start])
+    (a0, omega_a, omega_z, omega_p), open_loop_error = log_fit(
+        lambda p, s: Preamp(p[0], p[1], rf, cf, c_in, p[2], p[3]).open_loop(s),
+        gain[selected], frequency[selected], [a0_start, pole_start, 8 * pole_start, 12 * pole_start])
+    if a0 <= 1:
+        raise ValueError(f"open-loop gain {a0:.3g} is below one")
 
-    transimpedance = np.asarray(v_out) / i_in
-    rf_start = np.abs(transimpedance[0]) * (a0 + 1) / a0
+    preamp = Preamp(a0, omega_a, rf, cf, c_in, omega_z, omega_p)
     selected = band(frequency, PREAMP_BAND)
-
-    def model(p, s):
-        return Preamp(a0, omega_a, p[0], p[1], p[2]).transimpedance()(s)
-
-    (rf, cf, c_in), closed_loop_error = log_fit(
-        model, transimpedance[selected], frequency[selected], [rf_start, 100e-15, 6e-12])
-    return Preamp(a0, omega_a, rf, cf, c_in), max(open_loop_error, closed_loop_error)
+    closed_loop_error = log_error(preamp.transimpedance()(2j * np.pi * frequency[selected]),
+                                  v_out[selected] / i_in)
+    return preamp, max(open_loop_error, closed_loop_error)
 
 
 # ----------------------------------------------------------------------------
@@ -74,8 +110,8 @@ def fit_preamp(frequency, v_out, v_in, i_in=1.0):
 
 def fit_postamp(frequency, v_out, v_in):
     """Postamp from the same AC run, pre_out to post_out."""
-    frequency = np.asarray(frequency)
-    transfer = np.asarray(v_out) / np.asarray(v_in)
+    frequency, v_out, v_in = finite(frequency, v_out, v_in)
+    transfer = v_out / v_in
     selected = band(frequency, POSTAMP_BAND)
     start = [np.max(np.abs(transfer)), 300e-9, 6e-9, 2e-9, 30e-9, 40e-9]
 
@@ -90,12 +126,12 @@ def fit_postamp(frequency, v_out, v_in):
 # Noise densities
 # ----------------------------------------------------------------------------
 
-def density_terms(frequency, psd, bases):
+def density_terms(psd, bases):
     """Non-negative coefficients c of psd = sum(c_k basis_k).
 
     Each point is scaled by its own psd, so every decade counts alike.
     """
-    psd = np.asarray(psd)
+    psd, *bases = finite(psd, *bases)
     matrix = np.column_stack(bases) / psd[:, None]
     coefficients, _ = optimize.nnls(matrix, np.ones_like(psd))
     fitted = matrix @ coefficients * psd
@@ -105,22 +141,38 @@ def density_terms(frequency, psd, bases):
     return coefficients, error
 
 
-def fit_series_noise(frequency, input_current_density, preamp, temperature_k):
-    """Series density (white, flicker) of the preamp from its input noise.
+def fit_series_noise(runs, preamp, temperature_k):
+    """Series density (white, flicker) of the preamp from its input noise at
+    two or more strip capacitances.
 
-    The parallel part is taken as the thermal noise of the fitted Rf alone;
-    the rest, weighted by |s Cin + Yf|^2, is the series part.
+    Each run is (step, frequency, input current density), with step the
+    change of strip capacitance from the one the preamp was fitted at. The
+    parallel part is taken as the thermal noise of the fitted Rf alone, and
+    the rest is e_n^2 |s (Cin + step) + Yf|^2 with one e_n^2 for every run.
     """
-    frequency = np.asarray(frequency)
-    selected = band(frequency, NOISE_BAND)
-    f = frequency[selected]
-    s = 2j * np.pi * f
-    admittance = np.abs(s * preamp.c_in + preamp.feedback(s)) ** 2
-    series_part = np.asarray(input_current_density)[selected] ** 2 \
-        - parallel_current_psd(temperature_k, preamp.rf)
-    if np.any(series_part <= 0):
-        raise ValueError("input noise falls below the thermal noise of Rf")
-    (white, flicker), error = density_terms(f, series_part, [admittance, admittance / f])
+    steps = [run[0] for run in runs]
+    if len(set(steps)) < 2:
+        raise ValueError(f"series noise needs runs at two strip capacitances, got steps {steps}")
+
+    admittances, frequencies, series_parts = [], [], []
+    for step, frequency, density in runs:
+        frequency, density = finite(frequency, density)
+        if frequency.shape != density.shape:
+            raise ValueError("noise run has unequal frequency and density columns")
+        selected = band(frequency, NOISE_BAND)
+        f = frequency[selected]
+        s = 2j * np.pi * f
+        series_part = density[selected] ** 2 - parallel_current_psd(temperature_k, preamp.rf)
+        if np.any(series_part <= 0):
+            raise ValueError(f"input noise at step {step:.3g} F falls below the thermal noise of Rf")
+        admittances.append(np.abs(s * (preamp.c_in + step) + preamp.feedback(s)) ** 2)
+        frequencies.append(f)
+        series_parts.append(series_part)
+
+    admittance = np.concatenate(admittances)
+    frequency = np.concatenate(frequencies)
+    (white, flicker), error = density_terms(np.concatenate(series_parts),
+                                            [admittance, admittance / frequency])
     return white, flicker, error
 
 
@@ -130,9 +182,9 @@ def fit_postamp_noise(frequency, input_voltage_density):
     The parallel term is the current noise at the summing node, mostly the
     T network, seen through Cc: it rises as 1/f^2 at the input.
     """
-    frequency = np.asarray(frequency)
+    frequency, input_voltage_density = finite(frequency, input_voltage_density)
     selected = band(frequency, NOISE_BAND)
     f = frequency[selected]
-    psd = np.asarray(input_voltage_density)[selected] ** 2
-    (white, flicker, parallel), error = density_terms(f, psd, [np.ones_like(f), 1 / f, 1 / f ** 2])
+    psd = input_voltage_density[selected] ** 2
+    (white, flicker, parallel), error = density_terms(psd, [np.ones_like(f), 1 / f, 1 / f ** 2])
     return white, flicker, parallel, error
