@@ -179,25 +179,47 @@ The thresholds of the same 30 samples at mid-code and trimmed (make sweeps,
 The channel model (``model/channel.py``) takes its gain, time constants,
 noise densities, offsets and trim steps from block runs at each corner, made
 by the model bench (``benches/model.py``), and integrates its own noise
-densities through its own transfer function. The following table compares
-its predictions with the transistor runs (model bench and trim bench of
-``signoff run signoff/whastrip.toml``, extracted core and trim DAC; the
-model's offsets come from 8 fixed-seed samples, the trim bench's from 30).
+densities through its own transfer function. Its input capacitance comes
+from the current balance at the preamp input in an AC run, and its series
+noise density from preamp noise runs at 2 and 10 pF of strip, so that it
+holds away from 5 pF. The following table compares its predictions with the
+transistor runs (``signoff sim signoff/whastrip.toml model``, every corner,
+and the trim bench of ``signoff run signoff/whastrip.toml``, extracted core
+and trim DAC; the model's offsets come from 8 fixed-seed samples, the trim
+bench's from 30).
 
 ===========  ==========  ===============  ============  ===================  ===================
 Corner       Model ENC   Transistor ENC   Difference    Trimmed spread,      Untrimmed spread,
                                                         model / trim bench   model / trim bench
 ===========  ==========  ===============  ============  ===================  ===================
-tt           857 e       855 e            0.3%          0.029 / 0.031 fC     0.215 / 0.168 fC
-ss_cold      739 e       743 e            0.6%          0.029 / 0.028 fC     0.220 / 0.175 fC
-ss_hot       945 e       921 e            2.5%          0.037 / 0.036 fC     0.255 / 0.194 fC
-ff_cold      772 e       777 e            0.6%          0.024 / 0.024 fC     0.188 / 0.148 fC
+tt           856 e       855 e            0.2%          0.030 / 0.031 fC     0.219 / 0.168 fC
+ss_cold      736 e       743 e            0.9%          0.030 / 0.028 fC     0.225 / 0.175 fC
+ss_hot       942 e       921 e            2.2%          0.037 / 0.036 fC     0.260 / 0.194 fC
+ff_cold      773 e       777 e            0.5%          0.024 / 0.024 fC     0.191 / 0.148 fC
 ===========  ==========  ===============  ============  ===================  ===================
+
+The same run holds the model to the transistor noise bench at 2 and 10 pF
+of strip, with only the strip capacitance changed in the model. The
+following table gives both errors and the peaking times of the model and
+of the noise bench's calibration pulse (comparator idle, so about 2 ns
+shorter than the pulse bench's figure).
+
+===========  ===============  ===============  ========================
+Corner       Error at 2 pF    Error at 10 pF   Peaking, model / transistor
+===========  ===============  ===============  ========================
+tt           0.4%             0.9%             17.5 / 18.2 ns
+ss_cold      1.7%             0.4%             17.7 / 18.9 ns
+ss_hot       1.6%             2.9%             20.0 / 21.1 ns
+ff_cold      1.0%             0.1%             15.1 / 15.6 ns
+===========  ===============  ===============  ========================
 
 The predicted S-curve width is the ENC in charge, 0.118 fC (ss_cold) to
 0.151 fC (ss_hot). The model's untrimmed spread is above the trim bench's,
 because its 8 samples and the trim bench's 30 draw different mismatch. Its
-trimmed spread is set by the LSB and follows the trim bench within 0.003 fC.
+trimmed spread is set by the LSB and follows the trim bench within 0.002 fC.
+About half of the remaining peaking difference is a large-signal effect,
+since the 4 fC transient peaks 0.35 to 0.7 ns later than the small-signal
+response of the same circuit.
 
 In production, each channel's threshold is scanned with a fixed test charge
 at the trim codes, and ``python3 -m production.trimcodes`` fits an erf
@@ -220,3 +242,131 @@ The four drawn blocks are shown below, from ``make images``.
 .. image:: img/layout_comparator.png
 
 .. image:: img/layout_trimdac.png
+
+8 On-chip trim search
+=====================
+
+The 32-channel array of the later work trims every channel on chip. Its
+logic (``rtl/``, top ``trim_search``) runs a successive approximation on all
+channels at once. For each bit from the MSB down it sets the bit in every
+channel, waits the settle time, clears every hit latch, fires N calibration
+strobes of 1 fC into every channel and clears the bit where more than N/2
+strobes gave a hit. The DAC lowers the threshold as the code rises, so the
+search ends on the largest code whose threshold lies at or above the strobe
+charge. Each hit is caught by an edge counter of its own, so a hit shorter
+than a clock period counts once (design notes, section 11.1).
+
+8.1 Logic pins
+--------------
+
+The logic has the following pins, all on the logic's own supply.
+
+===========  =========  ===========================================================
+Pin          Direction  Description
+===========  =========  ===========================================================
+clk          input      logic clock, 40 MHz, the only clock of the synchronous logic
+rst_n        input      asynchronous reset, low active, released through a synchroniser
+sclk         input      serial clock, synchronised to clk, high and low for at least 4 clk periods
+sdi          input      serial data, taken at the synchronised rising edge of sclk
+sload        input      a rising edge writes the frame (when its write bit is 1) and captures the registers
+sdo          output     serial read-back, the top bit of the shift register
+start        input      a rising edge starts a search, ignored while one runs
+done         output     high once a search has ended, low after reset and during a search
+hit[31:0]    input      each channel's hit, asynchronous
+strobe       output     calibration strobe to every channel's injection cell
+trim[159:0]  output     channel c's code on trim[5c+4:5c], bit 4 the MSB
+===========  =========  ===========================================================
+
+8.2 Serial register
+-------------------
+
+The serial register is a 204-bit shift register. Its top bit leaves on sdo,
+and a frame's first bit enters first, so the frame is sent in the order of
+the following table. A frame read back has the same layout with the write
+bit at 0. A write is ignored while a search runs. After reset the shift
+register holds the reset values. ``production/serial.py`` builds a frame
+from the codes that the off-chip procedure picks (``production.trimcodes``)
+and parses a read-back.
+
+========  ====  ===========  ==========================================================
+Field     Bits  Reset value  Meaning
+========  ====  ===========  ==========================================================
+write     1     0            1 writes the settings and codes at the rise of sload
+n_log2    3     6            N = 2 ** n_log2 strobes a bit, 1 to 128
+settle    16    120          clock cycles from a code step to the latch clear, 0 acts as 1
+spacing   16    40           clock cycles from one strobe rise to the next
+window    8     8            clock cycles from a strobe rise to the read, the strobe's high time, 0 acts as 1
+codes     160   0            channel 31 bit 4 first, channel 0 bit 0 last
+========  ====  ===========  ==========================================================
+
+The strobe period is the larger of the spacing and the window plus one
+cycle. The reset values are the production settings, 64 strobes at 1 us
+with 3 us of settle and a 200 ns window at 40 MHz. A production search then
+takes 5 x (settle + N x spacing) = 335 us. A hit counts with its own strobe
+when it arrives at least three clock periods before the read.
+
+A production trim with the on-chip search runs as follows.
+
+1. Assert and release rst_n. Write a frame with the settings, if they
+   differ from the reset values.
+2. Set vcal_lo and vcal_hi for the target charge, and raise start.
+3. Wait for done.
+4. Pulse sload with a frame whose write bit is 0, then shift out the 204
+   bits of the read-back on sdo while shifting in the next frame.
+
+Codes picked off-chip are written with a frame whose write bit is 1, and
+read back the same way.
+
+8.3 Results
+-----------
+
+The following table gives the search's trimmed spread on the channel model
+at every corner, for the 30 fixed-seed mismatch samples of the trim bench,
+beside the off-chip procedure's. Each sample's thresholds come from the
+trim bench's DC runs, its noise from the noise bench run on the same sample,
+and the pulse shape and code-step time constant from the model fitted to
+the same sample. The search runs with the production settings and
+Gaussian noise drawn afresh for every strobe (trimsearch bench,
+``signoff sim signoff/array.toml trimsearch``, extracted core and trim DAC,
+bias block as its schematic). The off-chip figures are the trim bench's
+(``signoff run signoff/whastrip.toml``).
+
+===========  ==============  =================  ==============  ==================
+Corner       Channel noise   Search, spread     Search codes    Off-chip, spread
+===========  ==============  =================  ==============  ==================
+tt           0.136 fC        0.038 fC           12 to 18        0.031 fC
+ss_cold      0.118 fC        0.045 fC           12 to 18        0.028 fC
+ss_hot       0.147 fC        0.045 fC           12 to 18        0.036 fC
+ff_cold      0.124 fC        0.033 fC           12 to 19        0.024 fC
+===========  ==============  =================  ==============  ==================
+
+The limit is 0.06 fC at every corner. The search leaves each threshold half
+an LSB above the strobe charge on average, an offset common to every
+channel, and its spread adds the majority's scatter (1.25 sigma_Q / sqrt(N),
+about 0.02 fC) to the quantisation of one LSB. The model's code step follows
+the T network alone, 0.17 to 0.30 us, so the 3 us settle holds for a DAC
+that steers its currents. The landed trim DAC settles in about 9 us, and a
+search at the production settle time is not yet shown on it.
+
+The logic was taken through the kit's stock OpenROAD flow for sky130hd at
+40 MHz, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+views, and timed in OpenSTA with one corner loaded at a time and a 5%
+derate (flow bench, ``signoff run signoff/array.toml``). The following
+table gives the result.
+
+=========================  ===================
+Figure                     Value
+=========================  ===================
+Cells, fill and tap aside  3807
+Cell area                  51134 um2
+Flip-flops                 965
+Route violations           0
+Setup slack, slow / fast   2.99 / 4.22 ns
+Hold slack, slow / fast    0.29 / 0.11 ns
+=========================  ===================
+
+The worst setup and hold paths are the synchronised reset's bounded paths
+into the hit counters. Ordinary clk paths keep at least 5.7 ns of setup
+slack. The logic's own self-checking bench (logic bench, 10086 checks) and
+reset test (16060 checks over 2000 cycles) found no failure and no unknown
+output.

@@ -452,3 +452,44 @@ pre_out baseline (which moves by up to 235 mV with leakage) within about
 50 mV. A plain diode clamp is too soft for that, because its current grows
 by a decade per 90 mV. The largest charge of the other sign without a hit
 is stated in the datasheet (``make limits``).
+
+6 Trim search
+=============
+
+6.1 Model fitted to one strip capacitance
+-----------------------------------------
+
+The model bench took the preamp's open-loop gain as a single pole and
+fitted its input capacitance from the transimpedance at 5 pF, where Cin
+trades against the gain-bandwidth product. It put Cin at 4.71 pF at tt
+against about 6.25 pF, and its series density rose by 1.31 to keep the ENC
+at 5 pF right (857 against 855 e). At 2 and 10 pF of strip it missed the
+transistors by -18% and +12.5%, which the search model would have carried
+into every channel's S-curve width. The fit now takes Cin from the current
+balance at the input node and the series density from runs at 2 and 10 pF
+together (design notes, section 12). The errors are now at most 2.9% at 2,
+5 and 10 pF at every corner (signoff sim, model, extracted core).
+
+6.2 Logic twice its planned size
+--------------------------------
+
+The plan counted one edge-set latch, 5 code and 8 count registers a channel
+and expected near 1500 cells. The first logic came to 965 flip-flops and
+3807 placed cells (flow bench), because each channel's Gray counter,
+synchroniser and reference take 8 flip-flops where the plan had one, and
+the serial register shadows all 160 code bits. The hit counts were
+preloaded so that one bit gives the majority, and the count and the lower
+shift-register bits were left without reset. The logic still closes at
+40 MHz with about 3 ns of setup slack, so the rest of the overrun was
+accepted and is stated in the design notes (section 11.4).
+
+6.3 Hit clock trees lost their parasitics
+-----------------------------------------
+
+The flow's clock-tree builder names the buffers and nets of each hit clock
+after the port, with bare brackets (clkbuf_0_hit[31]). The SPEF reader could
+not find those names and gave about 650 warnings, and the nets of the 32 hit
+trees were timed without parasitics, in the flow's own final report too. A hook after the
+clock tree (``flow/names.tcl``) turns the brackets into underscores, except
+on port nets, and the timing script fails on any loaded net without
+parasitics.

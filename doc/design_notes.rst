@@ -207,7 +207,8 @@ The noise bench gave 838 e at tt and 904 e at ss_hot on the schematic
 is met at every corner with 96 e of margin at ss_hot. The model bench
 (model bench, tt, extracted core) puts the postamp's own noise, referred to
 the input, at about 236 e in quadrature, against 150 e in the plan, and its
-total agrees with the noise bench within 3.4% at every corner. Note
+total agrees with the noise bench within 2.2% at every corner (model bench,
+``signoff sim``, every corner, with the fit of section 12). Note
 that the faster postamp (section 1) widens the noise bandwidth, and that the
 preamp load mirror runs about 8% low at ss_cold (section 5).
 
@@ -326,3 +327,131 @@ capacitors fill the top. The block is 57.8 by 168 um (9771 um2), and the
 trimdac_dc bench on its extracted netlist gives steps of 4.66 to 4.85 nA,
 the smallest at the MSB step, with no code below the one before it
 (signoff run signoff/trimdac.toml).
+
+11 On-chip trim search
+======================
+
+The search logic (``rtl/``) runs a successive approximation on all 32
+channels at once. For each bit from the MSB down it sets the bit, waits the
+settle time, moves every hit latch's reference to its present count (the
+clear of the architecture, section 11), fires N calibration strobes and
+clears the bit in every channel that saw more than N/2 hits. The cleared
+bit and the next trial bit reach the DAC on the same clock edge, so each
+bit costs one code step.
+
+11.1 Hit latch
+--------------
+
+Each channel's hit clocks its own two-bit Gray counter, which steps on
+every rising edge and is reset only by the synchronised reset. A pulse of
+any width, even far shorter than a clock period, therefore advances it
+exactly once. Only one bit changes per step, so the two-flop synchroniser
+into clk delivers either the old or the new count and never a mixture. The
+clk side keeps a reference, the count it last took. A read adds the
+difference between the synchronised count and the reference (0 to 3 edges)
+to the channel's hit count and makes the synchronised value the new
+reference. The clear at the end of the settle time moves the reference in
+the same way without counting.
+
+A read or clear never touches the counter. An edge that arrives during a
+read is either already in the synchronised value, where it is counted and
+absorbed into the reference, or not yet, where it still shows as a
+difference at the next read. It can be neither lost nor counted twice. An
+edge needs two to three clock periods to pass the synchroniser, so a hit
+counts with its own strobe when it arrives at least three periods before
+the read (200 ns after the strobe at the production settings, against 20 to
+60 ns for a 1 fC hit). The counter aliases only after four edges between
+two reads. An edge in the last 75 ns before the clear at the end of the
+settle time is counted with the first strobe, so the settle time must
+exceed the code step's own disturbance by that much.
+
+The hit count of each channel is preloaded with 127 - N/2, so its bit 7 is
+set once more than N/2 strobes have hit, and the decision needs no compare.
+
+11.2 Search error
+-----------------
+
+A majority of N strobes decides where the hit probability crosses one half.
+The count has a standard deviation of sqrt(N)/2 there, and the probability
+rises by 1/(sigma_Q sqrt(2 pi)) per fC, so the decision point scatters by
+
+    sigma_Q sqrt(pi/2) / sqrt(N) = 1.25 sigma_Q / sqrt(N).
+
+At the ENC of the noise row (855 e at tt and 921 e at ss_hot, so sigma_Q
+of 0.137 and 0.148 fC) and N = 64, that is 0.021 and 0.023 fC. The search
+keeps the largest code whose threshold lies at or above the strobe charge,
+so the residual spreads evenly over one LSB. It lies half an LSB above the
+target on average, and this offset is common to every channel, and its
+spread is LSB / sqrt(12), 0.036 fC at ss_hot with its LSB of 0.125 fC. In
+quadrature the search should give about 0.042 fC at ss_hot against the
+0.06 fC row. One strobe a bit, as in the array bench, scatters each
+decision by 0.18 fC, more than one LSB, so the array bench's pass depends on
+its lack of transient noise and not on the majority.
+
+11.3 Strobe and settle times
+----------------------------
+
+Each strobe injects the target charge on its rising edge and takes it back
+on its falling edge one read window later, so the strobe train carries no
+mean charge and the AC-coupled baseline does not follow the strobe rate.
+The falling edge's pulse of the other sign (1 fC) lies far below the
+smallest charge of the other sign that gave a false hit (datasheet,
+section 4.2). With a spacing of 1 us, the undershoot of one strobe is down
+to exp(-1 / 0.22) of its size at the next (T network time constant of
+0.22 us at tt in the model).
+
+The production settle time is 120 cycles, 3 us at 40 MHz. The code step
+reaches post_out through the T network, and the MSB step of 16 LSB needs
+ln(32) = 3.5 time constants to come within half an LSB, 0.8 us at tt and up
+to 1.75 us where Rf2 Cf2 is 0.5 us. The search model uses the T network's
+time constant alone. The landed trim DAC settles far more slowly (about
+9 us for the MSB, review of the production trim range, finding T2), so the
+3 us setting holds only for a DAC that steers its currents, and the search
+model does not yet stand for the landed DAC.
+
+A production search takes 5 x (settle + N x spacing) = 5 x (3 + 64) us =
+335 us.
+
+11.4 Logic size
+---------------
+
+The plan expected about 32 x (5 + 8 + 1) registers and near 1500 cells. The
+logic has 965 flip-flops, and the stock flow places 3807 cells in
+51134 um2, fill and tap cells left out (flow bench, ``signoff run
+signoff/array.toml``). Each channel holds 21 flip-flops: 5 of code, 8 of
+count, 2 of Gray counter, 4 of synchroniser and 2 of reference, where the
+plan counted one edge-set latch. The 204-bit serial shift register adds
+about 420 cells, because it keeps a shadow of the codes so that a read-back
+never disturbs the DACs. The clock tree adds three buffers to each hit
+clock. The logic closes at 40 MHz with about 3 ns of setup slack at the
+slow corner, so its size costs area along the array edge and not timing.
+
+12 Model away from 5 pF
+=======================
+
+At the frequencies that set the series noise, the input current density is
+e_n^2 w^2 (Cin + Cf)^2, so one spectrum fixes only the product
+e_n (Cin + Cf). The transimpedance holds Cin only in the term
+(s Cin + Yf) / A, where it trades against the gain-bandwidth product of A.
+The first fit took A as a single pole, which the postamp's load does not
+allow, and put Cin at 4.71 pF at tt. Cin + Cf then came to 4.83 pF against
+the true 6.35 pF, and the series density rose by 6.35 / 4.83 = 1.31
+(3.43 against 2.60 nV/rtHz) to keep the product. The ENC at 5 pF was right,
+but every further picofarad of strip carried 1.31 times too much series
+noise, so the slope came out at 139 e/pF against the transistors' 105 e/pF
+between 2 and 10 pF (-18% at 2 pF and +12.5% at 10 pF).
+
+The model now takes Cin, Rf and Cf from the current balance at the input
+node of the 5 pF AC run,
+
+    I / Vin = s Cin + (1/Rf + s Cf) (1 + A),
+
+with A = -Vout / Vin measured in the same run. It is linear in Cin, 1/Rf and
+Cf and needs no model of the amplifier. At tt it gives 6.248 pF, 202.9 kOhm
+and 101.9 fF, and runs at 2 and 10 pF give exactly the strip step. The
+series density is then fitted to the preamp noise at 2 and 10 pF together,
+with one white and one 1/f term, which only holds if Cin is right. The
+open-loop gain gained a zero-pole pair (25 and 40 MHz at tt), because above
+its own bandwidth the postamp's summing node no longer holds Cc at virtual
+ground and pre_out sees less load. Without the pair the model's gain is 7 to
+8% high.

@@ -8,7 +8,8 @@ whastrip design review
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification and the plan. Each finding below gives the failing
 case, its severity, the fix that went into the plan and the testbench or row
-that covers it. All rows named are rows of ``signoff/whastrip.toml``.
+that covers it. The rows named are rows of ``signoff/whastrip.toml``, except
+the logic, flow and search rows, which are rows of ``signoff/array.toml``.
 
 The following table lists the findings on the plan.
 
@@ -19,8 +20,8 @@ R1    Rf2 (Cc + Cf2) below 300 ns made    blocker   Rf2 Cf2 of 0.2 to 0.5 us, cl
       Rf2 Cf2 a 23 ns differentiator.               across Rf2 and Cf2 in both            function bench with 4 fC of the
       Gain fell to 10 to 26 mV/fC with              directions                            other sign (function_typical,
       30 to 40% undershoot, and a charge                                                  function_corners), pulse bench
-      of the other sign above 2.5 fC gave                                                 printing gain and undershoot
-      a false hit.
+      of the other sign above 2.5 fC                                                      printing gain and undershoot
+      gave a false hit.
 R2    A fixed-current gm/C postamp time   blocker   Postamp time constant from a MOS      pulse bench at every corner
       constant moves with Rf Cf, so a               load capacitance and a bias current   (peaking_time), hand calculation in
       20 ns nominal spans 14 to 27 ns.              that rises with temperature,          the design notes, section 1
@@ -144,26 +145,31 @@ D7    The datasheet's pulse curve was     minor     The pulse shape run prints e
       drawn from 8 ns samples.                      0.5 ns
 D8    Peaking time 0.6 ns inside the      major     Postamp bias from 5 to 6 uA, so the   pulse bench at every corner
       limit at ss_hot.                              span sits 1.5 ns inside both limits   (peaking_time), design failures 5.2
-D9    The model matches the transistors   major     Not built yet. The model still fits   model bench (model_noise_agreement)
-      at 5 pF only, with a noise slope              its input capacitance at 5 pF alone,  at 5 pF only
-      of 138 e/pF against 103 e/pF.                 and its error at 2 and 10 pF is not
-                                                    printed.
+D9    The model matches the transistors   major     Cin from the current balance at the   model bench (model_noise_agreement,
+      at 5 pF only, with a noise slope              preamp input, series density fitted   noise_error_2pf_pct and
+      of 138 e/pF against 103 e/pF.                 at 2 and 10 pF together, a zero-pole  noise_error_10pf_pct printed),
+                                                    pair in the preamp gain               design notes 12, design failures 6.1
 ====  ==================================  ========  ====================================  ======================================
 
 5 Review of the array plan
 ==========================
 
 The plan of the 32-channel array and its trim search was reviewed before
-any of it was built. Only A2 is built so far. The following table lists the
+any of it was built. A2 is built, and A1 is built up to the logic and the
+search model. The following table lists the
 findings and their state.
 
 ====  ==================================  ========  ====================================  ======================================
 Item  Failing case                        Severity  Fix                                   Covered by
 ====  ==================================  ========  ====================================  ======================================
-A1    The search decides before a code    major     A settle time after each bit change,  Not built yet (array bench, rows
-      step settles, and a check at 1.5              every code read back through sdo,     array_function_typical and
-      and 0.6 fC passes 9 LSB either way.           each channel checked at 1 fC plus     array_function_corners, pending)
-                                                    and minus 2 LSB
+A1    The search decides before a code    major     A settle register, every hit latch    logic bench (logic_bench: settle-end
+      step settles, and a check at 1.5              cleared at the end of the settle      clear, reads through the serial
+      and 0.6 fC passes 9 LSB either                time, every code read back through    register), trimsearch bench with the
+      way.                                          sdo, each channel checked at 1 fC     T network's settling
+                                                    plus and minus 2 LSB                  (search_trimmed_spread), design
+                                                                                          notes 11. The transistor-level
+                                                                                          check is not built yet (array
+                                                                                          rows, pending).
 A2    The trim-range example failed its   major     The 4 sigma rule at the corner of     trim bench (code0_fc, code31_fc),
       own rule, and the offset gain is              the smallest LSB, the factor 5 in     design notes 6.1, ``make code-ends``
       5, not 3.                                     the budget, code 0 and 31 rechecked
@@ -200,4 +206,32 @@ E4    The post_out wire is part of the    major     Fixed block alignment and la
       postamp's shaping capacitance.                load capacitor resized                extracted column)
 E5    The preamp's 240 uA reaches its     minor     Via arrays at the ring, met5 supply   Not built yet (preamp configuration)
       loads through single via cuts.                over the load row
+====  ==================================  ========  ====================================  ======================================
+
+7 Review of the production trim range
+=====================================
+
+The landed trim DAC, its layout and the postamp and bias changes were read
+ahead of the column and the array, with decks of the reviewers' own on the
+extracted core. None of these findings is fixed yet, except that the logic
+clears every hit latch at the end of the settle time (T1). The following
+table lists them.
+
+====  ==================================  ========  ====================================  ======================================
+Item  Failing case                        Severity  Fix                                   Covered by
+====  ==================================  ========  ====================================  ======================================
+T1    A bit switched on dumps its         blocker   Steer each bit between tap and a      Logic bench (settle-end clear). The
+      floating drain line into tap and              held dump node, every dummy gate on   steered DAC and its code-step bench
+      gives a false hit with no charge.             its rail, latches cleared at the end  are not built yet.
+                                                    of the settle time
+T2    The MSB step settles in about       blocker   Steering, and a cascode or a lower    Not built yet (code-step bench and
+      9 us.                                         pgate impedance                       its rows). The search model uses the
+                                                                                          T network's settling alone (design
+                                                                                          notes 11.3).
+T3    The PTAT gate cannot drive 32       major     Buffered gate or own diodes for the   Not built yet (bias_startup, pending)
+      columns' mirrors in time.                     column copies
+T4    The vref follower's load is 2.5     major     Source-follower output or at least    Not built yet (bias_startup, pending)
+      times the plan's figure.                      120 uA of slew
+T5    make setup fails on a system        minor     A virtual environment inside the      Not built yet
+      Python that refuses pip.                      checkout
 ====  ==================================  ========  ====================================  ======================================
