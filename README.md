@@ -28,7 +28,7 @@ The table below gives every row of the specification as printed by `signoff run 
 | Preamp phase margin, 1 and 5 pF | above 45 deg | 79.9 deg (5 pF) | 77.3 deg (ff_cold, 5 pF) | yes | extracted preamp, preamp_loop |
 | Postamp phase margin | above 45 deg | 81.8 deg | 75.0 deg (ss_cold) | yes | extracted postamp and comparator, postamp_loop |
 | Start-up | 0 errors | 0 | 0 | yes | extracted core, startup |
-| Model noise against transistors | below 10% | 0.3% | 2.5% (ss_hot) | yes | model from block runs against the extracted core, model |
+| Model noise against transistors | below 10% | 0.2% | 2.2% (ss_hot) | yes | model from block runs against the extracted core, model |
 
 The project adds three rows of its own on the overload, all from the overload bench. The 4 pC charge must give exactly one hit (1 at every corner). The recovery with 1 uA of sensor leakage must also stay below 2.5 us (1.10 us at tt, 1.95 us at ss_cold). The postamp may swing no more than 10 mV below its baseline from 1.5 to 2.5 us after the charge (0 mV at every corner). The overload bench finds each recovery by bisection to 50 ns, with the strip and the overload's injection capacitor holding 5 pF together.
 
@@ -50,18 +50,32 @@ The comparator's configuration also plants a layout fault, its post_out and vth 
 
 The trim range reaches 8.6 to 10.8 sigma of the untrimmed spread on each side of its mean at every corner, and the 30-sample run picks codes 12 to 19 (datasheet, section 4.1). The supply rejection is a stretch row and gates nothing. It is about 40 dB at 1 kHz but falls to about 0 dB from 10 to 30 MHz, where the preamp's own supply reaches pre_out at -17 to -20 dB and the postamp's gain carries it to post_out. Two recorded attempts each gained about 4 dB and were not kept.
 
-The channel configuration also plants two circuit faults, each caught by its row: the comparator's inputs swapped at the top level (function_typical) and the preamp feedback resistor drawn and netlisted ten times short (noise). `signoff/pending`, which `make test` prints, holds the unmet supply rejection stretch row and, under keys that signoff does not judge, the rows of the bias block, the channel column and the 32-channel array that are not built yet. The last line of `signoff run signoff/whastrip.toml` is SIGNOFF PASS.
+The channel configuration also plants two circuit faults, each caught by its row: the comparator's inputs swapped at the top level (function_typical) and the preamp feedback resistor drawn and netlisted ten times short (noise). `signoff/pending`, which `make test` prints, holds the unmet supply rejection stretch row, under keys that signoff does not judge the rows of the bias block and the channel column that are not built yet, and the two array rows of `signoff/array.toml`. The last line of `signoff run signoff/whastrip.toml` is SIGNOFF PASS.
+
+The 32-channel array's trim search has its own configuration, `signoff/array.toml`. Its logic (`rtl/`) is checked by a self-checking Icarus bench around a model of 32 channels and by a reset test, and goes through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd at 40 MHz). The search itself is simulated on the channel model for each of the 30 mismatch samples of the trim bench, with that sample's thresholds and noise from its own transistor runs. The following figures come from `signoff run signoff/array.toml` (datasheet, section 8).
+
+| Row | Limit | Figure | Met | Source |
+|-----|-------|--------|-----|--------|
+| Logic bench | 0 failures | 0 of 10086 checks | yes | RTL in Icarus, logic |
+| Reset test | 0 unknowns | 0 of 16060 checks | yes | RTL in Icarus, logic_reset |
+| Route violations | 0 | 0 | yes | stock flow, flow |
+| Setup slack, slow / fast | at least 0 ns | 2.99 / 4.22 ns | yes | routed logic in OpenSTA, 5% derate, flow |
+| Hold slack, slow / fast | at least 0 ns | 0.29 / 0.11 ns | yes | routed logic in OpenSTA, 5% derate, flow |
+| Trimmed spread of the search | below 0.06 fC rms | 0.038 fC (tt), 0.045 fC (ss_hot) | yes | model with the extracted core's thresholds and noise, trimsearch, 30 samples |
+| Array function, typical and every corner | 0 errors | | not built | pending |
+
+The logic has 3807 cells in 51134 um2, more than twice the plan's estimate (design notes, section 11.4). The configuration plants a logic fault, a majority of at least N/2 where more than N/2 is meant (`tests/faults/logic_majority.patch`), which the logic bench catches. The array rows stand in `signoff/pending`, so the last line of `signoff run signoff/array.toml` is SIGNOFF OPEN until the array is built at transistor level.
 
 The datasheet (`doc/datasheet.rst`) also states the limits of operation: the charge of the other sign, the leakage and the rate up to which hits are still right. The design notes (`doc/design_notes.rst`) hold the hand calculations and the floorplans, `doc/design_review.rst` the review findings and the run that covers each, and `doc/design_failures.rst` each failure met on the way.
 
 ## 2 Set-up and tests
 
-The project needs the sign-off command `signoff`, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means that a configuration is signed off.
+The project needs the sign-off command `signoff`, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, and for the array's logic Icarus Verilog (`iverilog`, `vvp`), Yosys with its slang front end, and OpenROAD with the stock OpenROAD-flow-scripts at `$FLOW_HOME`. Only a last line of SIGNOFF PASS from `signoff run` means that a configuration is signed off.
 
     make setup     # installs the Python packages (numpy, scipy, matplotlib, pytest, and klayout where $PYTHON_EXE lacks it)
     make test      # pytest, signoff/pending, the layouts, then signoff run on each configuration
 
-`make test` is the test command that CI (`.ci/run`) calls. `make layout` draws the four blocks into `build/gds/` with the klayout Python module ($PYTHON_EXE where it has the module), and `make images` writes the layout plots in `doc/img/`. The following make targets run outside CI and record their runs, failures included, in `doc/runs/`:
+`make test` is the test command that CI (`.ci/run`) calls. Each `signoff run` ends in SIGNOFF PASS but that of `signoff/array.toml`, which ends in SIGNOFF OPEN while the array rows are pending. `make layout` draws the four blocks into `build/gds/` with the klayout Python module ($PYTHON_EXE where it has the module), and `make images` writes the layout plots in `doc/img/`. The following make targets run outside CI and record their runs, failures included, in `doc/runs/`:
 
 | Target | What it records |
 |--------|-----------------|
