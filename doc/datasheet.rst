@@ -327,8 +327,8 @@ trim bench's DC runs, its noise from the noise bench run on the same sample,
 and the pulse shape and code-step time constant from the model fitted to
 the same sample. The search runs with the production settings and
 Gaussian noise drawn afresh for every strobe (trimsearch bench,
-``signoff sim signoff/array.toml trimsearch``, extracted core and trim DAC,
-bias block as its schematic). The off-chip figures are the trim bench's
+``signoff run signoff/array.toml``, extracted core and trim DAC, bias block
+as its schematic). The off-chip figures are the trim bench's
 (``signoff run signoff/whastrip.toml``).
 
 ===========  ==============  =================  ==============  ==================
@@ -351,8 +351,8 @@ search at the production settle time is not yet shown on it.
 The logic was taken through the kit's stock OpenROAD flow for sky130hd at
 40 MHz, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 views, and timed in OpenSTA with one corner loaded at a time and a 5%
-derate (flow bench, ``signoff run signoff/array.toml``). The following
-table gives the result.
+derate (flow bench, ``signoff run signoff/array.toml``). The flow took
+318 s on 3 cores in that run. The following table gives the result.
 
 =========================  ===================
 Figure                     Value
