@@ -2,10 +2,17 @@
 # Makefile              whastrip set-up, tests and sign-off
 # ============================================================================
 
-PYTHON ?= python3
-# the kit's Python with the klayout module, or python3 once make setup has added it
+# Python environment
+# A distribution's Python may refuse pip (PEP 668), so make setup installs the
+# requirements into a virtual environment inside the checkout, and every
+# target, command benches included, finds python3 there first.
+VENV   := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+
+# the kit's Python with the klayout module, or the environment's once make setup has added it
 LAYOUT_PYTHON ?= $(shell if [ -n "$$PYTHON_EXE" ] && "$$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null; \
-                   then echo "$$PYTHON_EXE"; else echo python3; fi)
+                   then echo "$$PYTHON_EXE"; else echo "$(PYTHON)"; fi)
 CONFIG ?= signoff/whastrip.toml
 BENCH  ?= pulse
 CORNER ?= tt
@@ -16,7 +23,8 @@ GDS    = $(BLOCKS:%=build/gds/%.gds)
 .PHONY: setup test pytest signoff layout images bench block crossings sweeps code-ends limits schematic plots pending clean
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@[ -x $(PYTHON) ] || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@$(LAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
 test: pytest pending signoff

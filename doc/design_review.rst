@@ -213,8 +213,8 @@ E5    The preamp's 240 uA reaches its     minor     Via arrays at the ring, met5
 
 The landed trim DAC, its layout and the postamp and bias changes were read
 ahead of the column and the array, with decks of the reviewers' own on the
-extracted core. None of these findings is fixed yet, except that the logic
-clears every hit latch at the end of the settle time (T1). The following
+extracted core. T5 is fixed, and the logic clears every hit latch at the
+end of the settle time (T1). The rest are not fixed yet. The following
 table lists them.
 
 ====  ==================================  ========  ====================================  ======================================
@@ -232,6 +232,7 @@ T3    The PTAT gate cannot drive 32       major     Buffered gate or own diodes 
       columns' mirrors in time.                     column copies
 T4    The vref follower's load is 2.5     major     Source-follower output or at least    Not built yet (bias_startup, pending)
       times the plan's figure.                      120 uA of slew
-T5    make setup fails on a system        minor     A virtual environment inside the      Not built yet
-      Python that refuses pip.                      checkout
+T5    make setup fails on a system        minor     A virtual environment inside the      .ci/run on a fresh clone with an
+      Python that refuses pip.                      checkout, first on PATH for every     empty HOME and /usr/bin first on
+                                                    make target                           PATH
 ====  ==================================  ========  ====================================  ======================================

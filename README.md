@@ -72,10 +72,10 @@ The datasheet (`doc/datasheet.rst`) also states the limits of operation: the cha
 
 The project needs the sign-off command `signoff`, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, and for the array's logic Icarus Verilog (`iverilog`, `vvp`), Yosys with its slang front end, and OpenROAD with the stock OpenROAD-flow-scripts at `$FLOW_HOME`. Only a last line of SIGNOFF PASS from `signoff run` means that a configuration is signed off.
 
-    make setup     # installs the Python packages (numpy, scipy, matplotlib, pytest, and klayout where $PYTHON_EXE lacks it)
+    make setup     # makes .venv in the checkout and installs the Python packages there (numpy, scipy, matplotlib, pytest, and klayout where $PYTHON_EXE lacks it)
     make test      # pytest, signoff/pending, the layouts, then signoff run on each configuration
 
-`make test` is the test command that CI (`.ci/run`) calls. Each `signoff run` ends in SIGNOFF PASS but that of `signoff/array.toml`, which ends in SIGNOFF OPEN while the array rows are pending. `make layout` draws the four blocks into `build/gds/` with the klayout Python module ($PYTHON_EXE where it has the module), and `make images` writes the layout plots in `doc/img/`. The following make targets run outside CI and record their runs, failures included, in `doc/runs/`:
+`make setup` needs only a `python3` with its venv module, because a distribution's Python may refuse pip outside a virtual environment. Every make target puts `.venv/bin` first on PATH, so the command benches run the environment's `python3`. To run `signoff` by hand after set-up, do the same, for example `PATH=$PWD/.venv/bin:$PATH signoff run signoff/whastrip.toml` (or `. .venv/bin/activate` first). `make test` is the test command that CI (`.ci/run`) calls. Each `signoff run` ends in SIGNOFF PASS but that of `signoff/array.toml`, which ends in SIGNOFF OPEN while the array rows are pending. `make layout` draws the four blocks into `build/gds/` with the klayout Python module ($PYTHON_EXE where it has the module), and `make images` writes the layout plots in `doc/img/`. The following make targets run outside CI and record their runs, failures included, in `doc/runs/`:
 
 | Target | What it records |
 |--------|-----------------|
