@@ -352,7 +352,7 @@ The logic was taken through the kit's stock OpenROAD flow for sky130hd at
 40 MHz, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 views, and timed in OpenSTA with one corner loaded at a time and a 5%
 derate (flow bench, ``signoff run signoff/array.toml``). The flow took
-318 s on 3 cores in that run. The following table gives the result.
+318 and 349 s of wall time on 3 cores in two such runs. The following table gives the result.
 
 =========================  ===================
 Figure                     Value
