@@ -15,7 +15,7 @@ xcflt2  vdd     pbf     vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=20 ad=5.8   as=5
 * ----------------------------------------------------------------------------
 * Local reference
 * ----------------------------------------------------------------------------
-* A unit of 1.6 nA cannot be copied from 1 uA in one step without pfets far
+* A unit of 4.8 nA cannot be copied from 1 uA in one step without pfets far
 * longer than the model bins allow, so the reference is divided in two steps.
 * Each step repeats one device, because the narrow units do not follow the
 * W/L ratio of a wider diode.
@@ -67,16 +67,44 @@ xrpu    pref    pgate   vss     sky130_fd_pr__res_high_po_0p35 l=2100
 xcpu    vdd     pgate   vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=20 ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 * ----------------------------------------------------------------------------
+* Dump follower
+* ----------------------------------------------------------------------------
+* Off units steer into dump, which a unity-gain OTA holds near the level of
+* tap. Dump must never be vref or vreff, because their filters would carry
+* each code step into the threshold. The on switch of a bit sets its drain
+* line one pfet Vgs above tap or dump, so the line moves by only a few mV
+* when the bit changes over.
+
+* tail of two divider units, 250 nA, above the 149 nA that the off units
+* can push into dump at code 0
+xst0    tail    nref    vss     trimsink
+xst1    tail    nref    vss     trimsink
+* W 4 L 1 nfets in weak inversion, about 2.5 mV of offset
+xmf1    fm      tap     tail    vss sky130_fd_pr__nfet_01v8 w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmf2    dump    dump    tail    vss sky130_fd_pr__nfet_01v8 w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* L 2 keeps the mirror pole well above the follower's bandwidth
+xmfl1   fm      fm      vdd     vdd sky130_fd_pr__pfet_01v8 w=1   l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmfl2   dump    fm      vdd     vdd sky130_fd_pr__pfet_01v8 w=1   l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* about 0.3 pF sets the follower's bandwidth near 3 MHz for phase margin
+xcdump  vss     dump    vss vss sky130_fd_pr__nfet_01v8 w=6   l=6  ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* ----------------------------------------------------------------------------
 * Bit switches
 * ----------------------------------------------------------------------------
-* Each bit's units share one drain line, switched into tap by a pfet whose
-* gate is the inverted trim bit. An nfet switch would sit near vref and cut
-* off at 1.62 V.
+* Each bit's drain line is steered to tap or to dump by a pfet pair. An nfet
+* switch would sit near vref and cut off at 1.62 V. The tap switch is driven
+* from the first inverter and the dump switch from the second, so a bit that
+* turns on reaches tap before it leaves dump.
 xinv0   en0     trim0   vdd vss trimbuf
 xinv1   en1     trim1   vdd vss trimbuf
 xinv2   en2     trim2   vdd vss trimbuf
 xinv3   en3     trim3   vdd vss trimbuf
 xinv4   en4     trim4   vdd vss trimbuf
+xbuf0   on0     en0     vdd vss trimbuf
+xbuf1   on1     en1     vdd vss trimbuf
+xbuf2   on2     en2     vdd vss trimbuf
+xbuf3   on3     en3     vdd vss trimbuf
+xbuf4   on4     en4     vdd vss trimbuf
 
 * L 0.5 keeps the off leakage far below one unit at 85 C
 xsw0    tap     en0     d0      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -84,6 +112,12 @@ xsw1    tap     en1     d1      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12
 xsw2    tap     en2     d2      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw3    tap     en3     d3      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw4    tap     en4     d4      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* same size as the tap switch, so both load the drain line alike
+xdp0    dump    on0     d0      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp1    dump    on1     d1      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp2    dump    on2     d2      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp3    dump    on3     d3      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp4    dump    on4     d4      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Weighted sources

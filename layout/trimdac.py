@@ -32,26 +32,28 @@ def npc_fill(mos):
 # Floorplan
 # ----------------------------------------------------------------------------
 W_IN     = 57.0      # inner box of the guard ring
-H_IN     = 167.2
+DY       = 1.1       # height that the switch pairs and the dump rail add
+H_IN     = 167.2 + DY
 
 YAN      = 1.0       # bit inverter nfets
 YAP      = 3.2       # bit inverter pfets
 Y_TAP    = 4.1       # tap rail, m2
-YAS      = 5.1       # bit switches
-YB       = 7.3       # first unit row
+YAS      = YAP + 1.87  # switch pairs, whose en bar lines up with the pfets' en bar
+Y_DUMP   = 6.7       # dump rail, m2
+YB       = 7.3 + DY  # first unit row
 ROW      = 2.87      # unit row pitch
 XA       = 2.8       # unit array, left end of the diffusion
 X_VDD    = 1.8       # vdd strap, m1
 X_PGATE  = 53.6      # pgate strap, m3
 XR_BIT   = 20.3      # d0 riser in m3, the other bits every 3 um after it
-YC       = 51.0      # divider and copy pfet
+YC       = 51.0 + DY  # divider and copy pfet
 XCP      = 2.6       # copy pfet
 XCD      = 7.8       # divider
-L_PBF    = 54.6      # routing channel under the resistors, m2
-L_PREF   = 55.2
-L_PGATE  = 55.8
-L_VDD    = 56.4
-YD       = 57.0      # resistor field and capacitor column
+L_PBF    = 54.6 + DY  # routing channel under the resistors, m2
+L_PREF   = 55.2 + DY
+L_PGATE  = 55.8 + DY
+L_VDD    = 56.4 + DY
+YD       = 57.0 + DY  # resistor field and capacitor column
 XR0      = 1.1       # first resistor segment
 XCAP     = 35.58     # capacitor column, left end of the diffusion
 X_PBF    = 35.2      # pbf up the capacitor column, m3
@@ -65,9 +67,10 @@ UNIT_W, UNIT_L = 0.5, 8.0
 # 15 rows of six fingers, tied dummies at both ends and two pairs of units
 # between them, each pair sharing its drain column. The MSB pairs sit on a
 # diagonal, point symmetric about the centre, and so do bits 1 to 3 and the
-# diode taken together. The LSB unit has row 7 to itself, beside three spare
-# fingers tied to vdd. Its drain column ends the row, so the end dummy there
-# is tied to d0.
+# diode taken together. The LSB unit has row 7 to itself, beside two spare
+# fingers tied to vdd. Its drain column ends the diffusion, and the end dummy
+# after it stands on a diffusion of its own with every terminal on vdd, so
+# that no dummy gate loads d0.
 PAIRS = [
     ("d4",   "pref"),
     ("pref", "d3"),
@@ -104,17 +107,25 @@ def track(net, x, y):
 for r, pair in enumerate(PAIRS):
     y0 = YB + r * ROW
     if pair is None:
-        gates = ["vdd", "spare", "spare", "spare", "pgate", "d0"]
-        cols = ["vdd"] * 5 + ["d0", "d0"]
+        gates = ["vdd", "spare", "spare", "pgate"]
+        cols = ["vdd"] * 4 + ["d0"]
     else:
         gates = ["vdd"] + ["pref" if net == "pref" else "pgate"
                            for net in (pair[0], pair[0], pair[1], pair[1])] + ["vdd"]
         cols = ["vdd", "vdd", pair[0], "vdd", pair[1], "vdd", "vdd"]
     row = d.mos(XA, y0, "p", UNIT_W, UNIT_L, gates, cols,
-                bars={"vdd": "tie", "d0": "tie", "spare": "top",
+                bars={"vdd": "tie", "spare": "top",
                       "pref": "top", "pgate": "bottom"})
     npc_fill(row)
     c = row["cols"]
+    if pair is None:
+        # end dummy beyond a diffusion break, its own columns on vdd
+        end = d.mos(row["x"][1] + 0.3, y0, "p", UNIT_W, UNIT_L, ["vdd"], ["vdd", "vdd"],
+                    bars={"vdd": "tie"})
+        npc_fill(end)
+        d.rect("psdm", row["x"][1], y0 - 0.125, end["x"][0], y0 + UNIT_W + 0.125)
+        c = c + end["cols"]
+        cols = cols + ["vdd", "vdd"]
     y_top = y0 + UNIT_W + 0.515
     y_low = y0 - 0.515
 
@@ -135,10 +146,8 @@ for r, pair in enumerate(PAIRS):
         spare = row["bars"]["spare"]
         column(c[2], y0, spare["y"])
         contact(c[2], spare["y"])
-        for x in (c[5], c[6]):
-            column(x, y_low, y0)
-        d.via(c[5], y_low, "m1", "m2")
-        track("d0", c[6], y_low)
+        column(c[4], y_low, y0)
+        track("d0", c[4], y_low)
         continue
 
     # left pair to the track above, right pair to the track below
@@ -155,18 +164,28 @@ ARRAY_TOP = YB + (len(PAIRS) - 1) * ROW + UNIT_W
 d.rect("nwell", X_VDD - 0.68, YB - 1.57, X_PGATE - 0.2, ARRAY_TOP + 0.3)
 
 # ----------------------------------------------------------------------------
-# Bit inverters and switches
+# Bit inverters and switch pairs
 # ----------------------------------------------------------------------------
-# One slice a bit, its switch source under the bit's riser. Each switch
-# joins its drain line to tap when its trim bit is high.
+# One slice a bit, its drain line's column under the bit's riser. Each
+# inverter row holds both inverters of the bit on one diffusion: trim to en,
+# then en to on. The switch pair is one diffusion, tap, drain line and dump,
+# so the drain line is one shared column. The pfets' en bar and the switch
+# pair's en bar lie at one height and join in li.
+SX = 2.235           # inverter diffusion, left of the bit's riser
+SWX = 0.935          # switch pair diffusion, left of the bit's riser
 for k in range(5):
-    trim, en, drain = f"trim{k}", f"en{k}", f"d{k}"
-    sx = RISER[drain] - 1.045
-    inv_n = d.mos(sx, YAN, "n", 0.42, 0.15, [trim], ["vss", en], bars={trim: "top"})
-    inv_p = d.mos(sx, YAP, "p", 0.84, 0.15, [trim], ["vdd", en], bars={trim: "bottom"})
-    switch = d.mos(sx + 0.9, YAS, "p", 0.42, 0.5, [en], [drain, "tap"], bars={en: "bottom"})
+    trim, en, on, drain = f"trim{k}", f"en{k}", f"on{k}", f"d{k}"
+    sx = RISER[drain] - SX
+    inv_n = d.mos(sx, YAN, "n", 0.42, 0.15, [trim, en], [en, "vss", on],
+                  bars={trim: "top", en: "bottom"})
+    inv_p = d.mos(sx, YAP, "p", 0.84, 0.15, [trim, en], [en, "vdd", on],
+                  bars={trim: "bottom", en: "top"})
+    pair = d.mos(RISER[drain] - SWX, YAS, "p", 0.42, 0.5, [en, on], ["tap", drain, "dump"],
+                 bars={en: "bottom", on: "top"})
+    x_en, x_on = inv_n["cols"][0], inv_n["cols"][2]
+    x_tap, x_dump = pair["cols"][0], pair["cols"][2]
 
-    # trim bit joins both gates beside the inverter and drops to the pin
+    # trim bit joins both gates beside the inverters and drops to the pin
     x_trim = sx - 0.45
     bar_n, bar_p = inv_n["bars"][trim], inv_p["bars"][trim]
     bar_reach(bar_n, x_trim)
@@ -178,30 +197,115 @@ for k in range(5):
     vline("m2", x_trim, -0.41, y_trim, 0.2)
     d.label("m2", trim, x_trim, -0.2)
 
-    # inverter output up to the switch gate
-    x_en = inv_n["cols"][1]
-    bar_s = switch["bars"][en]
-    column(x_en, inv_n["y"][1], bar_s["y"] + 0.145)
-    bar_reach(bar_s, x_en)
-    d.via(x_en, bar_s["y"], "li", "m1")
+    # en: both inverters' first column, the nfet's bar below it and, in li
+    # along one height, the pfet's bar and the tap switch's bar
+    bar_en_n, bar_en_p, bar_en_s = inv_n["bars"][en], inv_p["bars"][en], pair["bars"][en]
+    bar_reach(bar_en_n, x_en)
+    contact(x_en, bar_en_n["y"])
+    column(x_en, bar_en_n["y"], YAN)
+    column(x_en, inv_n["y"][1], YAP)
+    bar_reach(bar_en_p, x_en)
+    contact(x_en, bar_en_p["y"])
+    column(x_en, inv_p["y"][1], bar_en_p["y"])
+    d.rect("li", bar_en_p["box"][2], bar_en_p["box"][1], bar_en_s["box"][0], bar_en_p["box"][3])
+
+    # on: both inverters' last column, up past the tap switch to the dump
+    # switch's bar
+    bar_on = pair["bars"][on]
+    column(x_on, inv_n["y"][1], YAP)
+    column(x_on, inv_p["y"][1], bar_on["y"])
+    bar_reach(bar_on, x_on)
+    contact(x_on, bar_on["y"])
 
     # supplies
-    column(inv_n["cols"][0], -0.2, YAN)
-    column(inv_p["cols"][0], inv_p["y"][1], YB - 1.39 + 0.2)
+    column(inv_n["cols"][1], -0.2, YAN)
+    column(inv_p["cols"][1], inv_p["y"][1], YB - 1.39 + 0.2)
 
-    # drain line up the riser, tap along its rail
+    # drain line up the riser, tap and dump along their rails
     d.via(RISER[drain], YAS + 0.21, "m1", "m3")
     reach.setdefault(drain, []).append(YAS + 0.21)
-    x_tap = switch["cols"][1]
     column(x_tap, Y_TAP, YAS)
     d.via(x_tap, Y_TAP, "m1", "m2")
+    column(x_dump, pair["y"][1], Y_DUMP)
+    d.via(x_dump, Y_DUMP, "m1", "m2")
 
 X_TAP = RISER["d4"] + 1.7
-hline("m2", RISER["d0"] + 0.79, X_TAP, Y_TAP)
+hline("m2", RISER["d0"] - SWX + 0.145, X_TAP, Y_TAP)
 d.via(X_TAP, Y_TAP, "m2", "m3")
 vline("m3", X_TAP, -0.41, Y_TAP)
 d.label("m3", "tap", X_TAP, -0.2, half=0.15)
-d.rect("nwell", RISER["d0"] - 1.35, YAP - 0.18, RISER["d4"] + 1.4, YB - 1.4)
+d.rect("nwell", RISER["d0"] - SX - 0.4, YAP - 0.18, RISER["d4"] + 1.2, YB - 1.4)
+
+# ----------------------------------------------------------------------------
+# Dump follower and its capacitor
+# ----------------------------------------------------------------------------
+# Right of the switches: the input pair as ABBA fingers (tap outside, dump
+# inside) above a shared tail column, its pfet mirror above it in the units'
+# well, and the two tail units on nref, which comes down from the divider in
+# m3. Left of the switches: the dump capacitor, two W 3 fingers.
+XF = 35.0            # input pair
+YF = 1.2
+XT = 42.0            # tail units
+YM = 4.6             # mirror
+Y_TAIL = 0.8         # tail link, m2
+Y_FM = 4.0           # fm link, m2
+fpair = d.mos(XF, YF, "n", 2.0, 1.0, ["tap", "dump", "dump", "tap"],
+              ["fm", "tail", "dump", "tail", "fm"], bars={"tap": "bottom", "dump": "top"})
+tail = d.mos(XT, YF, "n", 1.0, 4.0, ["nref", "nref"], ["vss", "tail", "vss"],
+             bars={"nref": "top"})
+mirror = d.mos(XF, YM, "p", 1.0, 2.0, ["fm", "fm"], ["fm", "vdd", "dump"],
+               bars={"fm": "top"})
+fc, tc, mc = fpair["cols"], tail["cols"], mirror["cols"]
+
+# tap reaches the pair's bar on the tap riser
+bar = fpair["bars"]["tap"]
+bar_reach(bar, X_TAP)
+d.via(X_TAP, bar["y"], "li", "m1")
+d.via(X_TAP, bar["y"], "m1", "m3")
+
+# tail: the pair's two tail columns and the tail units' middle column
+for x in (fc[1], fc[3], tc[1]):
+    column(x, Y_TAIL, YF)
+    d.via(x, Y_TAIL, "m1", "m2")
+hline("m2", fc[1], tc[1], Y_TAIL)
+for x in (tc[0], tc[2]):
+    column(x, -0.2, YF)
+
+# dump: the pair's middle column and bar, the mirror's output, the rail
+bar = fpair["bars"]["dump"]
+column(fc[2], fpair["y"][1], bar["y"])
+contact(fc[2], bar["y"])
+bar_reach(bar, mc[2])
+contact(mc[2], bar["y"])
+column(mc[2], bar["y"], Y_DUMP)
+d.via(mc[2], Y_DUMP, "m1", "m2")
+
+# fm: both outer columns of the pair, the mirror's diode column and bar
+column(fc[0], fpair["y"][1], mirror["bars"]["fm"]["y"])
+contact(fc[0], mirror["bars"]["fm"]["y"])
+bar_reach(mirror["bars"]["fm"], fc[0])
+column(fc[4], fpair["y"][1], Y_FM)
+d.via(fc[0], Y_FM, "m1", "m2")
+d.via(fc[4], Y_FM, "m1", "m2")
+hline("m2", fc[0], fc[4], Y_FM)
+
+# mirror supply up to the units' first well tap strip
+column(mc[1], mirror["y"][1], YB - 1.39 + 0.2)
+d.rect("nwell", XF - 2.0, YM - 0.18, mirror["x"][1] + 0.18, YB - 1.4)
+
+# nref reaches the tail units' bar from the divider, drawn below
+bar_nref = tail["bars"]["nref"]
+
+# dump capacitor, gate on dump, every column on vss
+cap = d.mos(1.5, 1.0, "n", 3.0, 6.0, ["dump", "dump"], ["vss", "vss", "vss"],
+            bars={"dump": "top"})
+for x in cap["cols"]:
+    column(x, -0.2, 1.0)
+X_CAPD = 10.0
+d.via(X_CAPD, cap["bars"]["dump"]["y"], "li", "m1")
+d.via(X_CAPD, cap["bars"]["dump"]["y"], "m1", "m2")
+vline("m2", X_CAPD, cap["bars"]["dump"]["y"], Y_DUMP, 0.2)
+hline("m2", X_CAPD, mc[2], Y_DUMP)
 
 # ----------------------------------------------------------------------------
 # Divider and copy pfet
@@ -242,6 +346,13 @@ x_nref = copy["cols"][1]
 column(x_nref, bar_l["y"], YC)
 bar_reach(bar_l, x_nref)
 d.via(x_nref, bar_l["y"], "li", "m1")
+
+# nref down to the follower's tail units, from the divider's fourth column
+X_NREF = right["cols"][3]
+d.via(X_NREF, bar_r["y"], "m1", "m3")
+d.via(X_NREF, bar_nref["y"], "li", "m1")
+d.via(X_NREF, bar_nref["y"], "m1", "m3")
+vline("m3", X_NREF, bar_nref["y"], bar_r["y"])
 
 # ----------------------------------------------------------------------------
 # Filter resistors
