@@ -92,7 +92,7 @@ doc/runs/trim_corners.log: layout
 	@mkdir -p doc/runs
 	$(SIM_LOG) $@ signoff/whastrip.toml trim --corner $(TRIM_CORNERS)
 	@for corner in $(TRIM_CORNERS); do \
-	  for run in build/simlog/trim/$$corner/spec/trim/$${corner}_sample_*; do \
+	  for run in build/simlog/trim_corners/$$corner/spec/trim/$${corner}_sample_*; do \
 	    echo "trim $$corner sample $${run##*_}: $$(grep -E '^(code|code0_fc|code31_fc|lsb_mv|gain_mv_per_fc|untrimmed_fc|trimmed_fc) =' $$run/command.log | tr -d ' ' | paste -sd ',' | sed 's/,/, /g')"; \
 	  done; \
 	done >> $@

@@ -8,7 +8,9 @@ trimdac switching
 * after it, less the steady currents before and after, so it is the charge
 * that the switch pair and any settling of the units put into tap beyond a
 * clean step. The leakage is the tap current at code 0, where every unit is
-* steered into dump, in units of the LSB current (code 1 less code 0).
+* steered into dump, in units of the LSB current (code 1 less code 0). The
+* swings are the largest less the smallest level of dump and of every drain
+* line over the whole run.
 
 vdd     vdd     0       {vdd}
 itr     ptr     0       1u
@@ -21,8 +23,13 @@ vt1     trim1   0       0
 vt0     trim0   0       0
 xdac    tap trim4 trim3 trim2 trim1 trim0 ptr vdd 0 trimdac
 
+* Under the trapezoidal rule the current of the source that holds tap rang
+* from step to step after the first edge at ff_cold, by about 10 nA, and
+* gave 1.1 to 1.5 fC at every edge, so this deck integrates with Gear.
+.options method=gear
+
 .control
-save vtap#branch vdd
+save vtap#branch vdd v(xdac.dump) v(xdac.d0) v(xdac.d1) v(xdac.d2) v(xdac.d3) v(xdac.d4)
 op
 set supply = "$&v(vdd)"
 * A vector of one plot is lost at the next analysis, so the code 0 current
@@ -64,5 +71,17 @@ while k < 10
   let k = k + 1
 end
 echo "switch_charge_fc = $&worst_fc"
+
+let dump_swing_mv = (vecmax(v(xdac.dump)) - vecmin(v(xdac.dump))) * 1e3
+let drain_swing_mv = 0
+foreach line d0 d1 d2 d3 d4
+  let swing = (vecmax(v(xdac.$line)) - vecmin(v(xdac.$line))) * 1e3
+  echo "$line swing $&swing mV"
+  if swing gt drain_swing_mv
+    let drain_swing_mv = swing
+  end
+end
+echo "dump_swing_mv = $&dump_swing_mv"
+echo "drain_swing_mv = $&drain_swing_mv"
 .endc
 .end

@@ -75,17 +75,27 @@ xcpu    vdd     pgate   vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=20 ad=5.8   as=5
 * line one pfet Vgs above tap or dump, so the line moves by only a few mV
 * when the bit changes over.
 
-* tail of two divider units, 250 nA, above the 149 nA that the off units
-* can push into dump at code 0
+* tail of nine divider units, 1.1 uA. The off units push up to 149 nA into
+* dump at code 0, which the pair takes as a split of its tail, so dump moves
+* with the code by 2 n Ut atanh(149 / 1125), about 10 mV; a tail of 250 nA
+* gave 50 mV and swung the LSB's drain line by 88 mV.
 xst0    tail    nref    vss     trimsink
 xst1    tail    nref    vss     trimsink
+xst2    tail    nref    vss     trimsink
+xst3    tail    nref    vss     trimsink
+xst4    tail    nref    vss     trimsink
+xst5    tail    nref    vss     trimsink
+xst6    tail    nref    vss     trimsink
+xst7    tail    nref    vss     trimsink
+xst8    tail    nref    vss     trimsink
 * W 4 L 1 nfets in weak inversion, about 2.5 mV of offset
 xmf1    fm      tap     tail    vss sky130_fd_pr__nfet_01v8 w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmf2    dump    dump    tail    vss sky130_fd_pr__nfet_01v8 w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 * L 2 keeps the mirror pole well above the follower's bandwidth
 xmfl1   fm      fm      vdd     vdd sky130_fd_pr__pfet_01v8 w=1   l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmfl2   dump    fm      vdd     vdd sky130_fd_pr__pfet_01v8 w=1   l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
-* about 0.3 pF sets the follower's bandwidth near 3 MHz for phase margin
+* about 0.3 pF puts the follower's unity gain near 8 MHz, well below the
+* mirror pole at fm
 xcdump  vss     dump    vss vss sky130_fd_pr__nfet_01v8 w=6   l=6  ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ----------------------------------------------------------------------------

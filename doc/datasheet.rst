@@ -89,7 +89,7 @@ Block       Area, um2   Wiring, fF        Own row, worst corner
 preamp      9240        618               phase margin 77.3 deg (ff_cold, 5 pF)
 postamp     17303       431               phase margin 75.0 deg (ss_cold)
 comparator  3723        111               0 wrong hit decisions at every corner
-trimdac     9771        760               0 codes below the one before, every corner
+trimdac     9835        803               0 codes below the one before, every corner
 ==========  ==========  ================  =============================================
 
 4.1 Trim range
@@ -121,6 +121,42 @@ charge, so 2 fC pulses fall short of the threshold at high rates at
 ss_hot.
 
 .. include:: datasheet_limits.rst
+
+4.3 Trim code steps
+-------------------
+
+The trim DAC can change its code while the channel runs, as the on-chip
+search does. Each bit steers its units' current between tap and a dump
+node through a pair of pfets driven from the bit and its inverse, so no
+drain line is ever open, and a follower of tap holds the dump node at
+tap's level (1.1 uA from vdd). Each switch edge puts at most 0.14 to
+0.24 fC into tap, the drain lines move by at most 23 to 41 mV and dump by
+7 to 9 mV over the four corners, and the tap current at code 0 is at most
+0.0010 of an LSB current (trimdac_switch bench, ``signoff run
+signoff/trimdac.toml``, extracted trim DAC).
+
+The code step bench starts from the operating point at code 0 and steps
+the MSB (00000 to 10000), then down to 01111, and the LSB alone (01111 to
+01110 and back), with vth 1 fC below the lowest baseline of the sequence.
+The following table gives the time after the MSB step until post_out stays
+within half an LSB of its operating point at the new code (at most 2 us),
+the largest swing past the span of any step in input charge, and the hits
+of the whole sequence (at most 0), from ``signoff run
+signoff/whastrip.toml`` (extracted core and trim DAC).
+
+===========  ==============  ======================  ======
+Corner       MSB step        Largest swing past a    Hits
+             settles in      step's span
+===========  ==============  ======================  ======
+tt           0.81 us         0.019 fC                0
+ss_cold      0.98 us         0.014 fC                0
+ss_hot       1.09 us         0.006 fC                0
+ff_cold      0.61 us         0.027 fC                0
+===========  ==============  ======================  ======
+
+The largest swing comes at the step down from 10000 to 01111, where four
+bits turn on as the MSB turns off; the MSB step itself overshoots by at most
+0.006 fC.
 
 5 Typical curves
 ================
@@ -183,19 +219,18 @@ densities through its own transfer function. Its input capacitance comes
 from the current balance at the preamp input in an AC run, and its series
 noise density from preamp noise runs at 2 and 10 pF of strip, so that it
 holds away from 5 pF. The following table compares its predictions with the
-transistor runs (``signoff sim signoff/whastrip.toml model``, every corner,
-and the trim bench of ``signoff run signoff/whastrip.toml``, extracted core
-and trim DAC; the model's offsets come from 8 fixed-seed samples, the trim
-bench's from 30).
+transistor runs (the model and trim benches of ``signoff run
+signoff/whastrip.toml``, every corner, extracted core and trim DAC; the
+model's offsets come from 8 fixed-seed samples, the trim bench's from 30).
 
 ===========  ==========  ===============  ============  ===================  ===================
 Corner       Model ENC   Transistor ENC   Difference    Trimmed spread,      Untrimmed spread,
                                                         model / trim bench   model / trim bench
 ===========  ==========  ===============  ============  ===================  ===================
-tt           856 e       855 e            0.2%          0.030 / 0.031 fC     0.219 / 0.168 fC
-ss_cold      736 e       743 e            0.9%          0.030 / 0.028 fC     0.225 / 0.175 fC
-ss_hot       942 e       921 e            2.2%          0.037 / 0.036 fC     0.260 / 0.194 fC
-ff_cold      773 e       777 e            0.5%          0.024 / 0.024 fC     0.191 / 0.148 fC
+tt           856 e       855 e            0.2%          0.031 / 0.033 fC     0.226 / 0.180 fC
+ss_cold      736 e       743 e            0.9%          0.031 / 0.032 fC     0.234 / 0.191 fC
+ss_hot       942 e       921 e            2.2%          0.038 / 0.044 fC     0.267 / 0.207 fC
+ff_cold      772 e       776 e            0.5%          0.025 / 0.027 fC     0.198 / 0.161 fC
 ===========  ==========  ===============  ============  ===================  ===================
 
 The same run holds the model to the transistor noise bench at 2 and 10 pF
@@ -208,7 +243,7 @@ shorter than the pulse bench's figure).
 Corner       Error at 2 pF    Error at 10 pF   Peaking, model / transistor
 ===========  ===============  ===============  ========================
 tt           0.4%             0.9%             17.5 / 18.2 ns
-ss_cold      1.7%             0.4%             17.7 / 18.9 ns
+ss_cold      1.7%             0.5%             17.7 / 18.9 ns
 ss_hot       1.6%             2.9%             20.0 / 21.1 ns
 ff_cold      1.0%             0.1%             15.1 / 15.6 ns
 ===========  ===============  ===============  ========================
@@ -216,7 +251,8 @@ ff_cold      1.0%             0.1%             15.1 / 15.6 ns
 The predicted S-curve width is the ENC in charge, 0.118 fC (ss_cold) to
 0.151 fC (ss_hot). The model's untrimmed spread is above the trim bench's,
 because its 8 samples and the trim bench's 30 draw different mismatch. Its
-trimmed spread is set by the LSB and follows the trim bench within 0.002 fC.
+trimmed spread is set by the LSB and follows the trim bench within 0.006 fC
+(ss_hot), where the LSB is largest.
 About half of the remaining peaking difference is a large-signal effect,
 since the 4 fC transient peaks 0.35 to 0.7 ns later than the small-signal
 response of the same circuit.

@@ -111,6 +111,27 @@ end of every pulse past the threshold. The bench now also requires hit low
 20 ns before each window ends, and gives 7 errors with the inputs swapped
 and 0 without.
 
+1.13 Tap current ringing under the trapezoidal rule
+---------------------------------------------------
+
+The trimdac_switch deck holds tap with a voltage source and integrates its
+current around each switch edge. At ff_cold the source's current rang from
+step to step by about 10 nA after the first edge and never died out, and
+every edge, the LSB's too, came out at -1.1 to -1.5 fC of one sign (signoff
+run, extracted trim DAC). The tap current was read once as a waveform, which
+showed the ringing. The deck now integrates with Gear's method, and the
+edges give 0.03 to 0.20 fC of alternating sign there.
+
+1.14 Two code-end logs in one run folder
+----------------------------------------
+
+``make -j3`` ran the function bench at code 0 and at code 31 side by side,
+and both logs asked signoff sim for the same folder, build/simlog/function/
+CORNER. signoff refused the second run at tt ("another run is using"), and
+the code 31 log recorded that refusal with its exit status in place of the
+tt figures. Each log now keeps its runs under its own name
+(build/simlog/LOGNAME/CORNER), and the code 31 log was run again.
+
 2 Blocks
 ========
 
@@ -207,6 +228,22 @@ errors. The recovery after 4 pC is 2.0 us at ss_cold and ss_hot and 1.5 us
 at tt (signoff run), against 1.5 us and 1.0 us with the first clamp. The
 smaller clamp also loads the feedback less, and the peaking time at ss_hot
 rose from 24.4 to 24.7 ns.
+
+2.10 Trim DAC made for a static code
+------------------------------------
+
+Each bit of the first trim DAC joined its drain line to tap through one
+pfet, and an off bit left its line open. The line then rose to vdd, and a
+bit that turned on emptied that charge into tap: the LSB alone pulled
+post_out down by 0.75 to 1.2 fC, and the MSB step came within half an LSB
+only after about 9 us, since the line's swing kicked the units' filtered
+gate (review of the production trim range, findings T1 and T2). A DAC that
+is set once before a run never showed it; the on-chip search, which steps
+the code while the channel runs, gave hits with no charge. Each bit now
+steers its current between tap and a dump node held at tap's level by a
+follower (design notes, section 6.2), and the code step bench gives 0 hits
+and an MSB step of at most 1.09 us at every corner (signoff run,
+extracted core and trim DAC).
 
 3 Supply rejection
 ==================

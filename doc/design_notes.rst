@@ -130,7 +130,8 @@ One LSB at post_out is I_unit x R2, with R2 = 1 MOhm. The 1 uA reference is
 copied once at the same W and L as the bias block's diode, divided 8:1 by a
 bank of identical nfets, and fed into a local pfet diode of 26 units. A unit
 is therefore 1/208 of the reference (4.8 nA), whatever the narrow-width
-behaviour of the pfets. Each bit switches its units into tap through a pfet,
+behaviour of the pfets. Each bit steers its units' current between tap and
+a dump node through a pair of pfets (section 6.2). The switches are pfets
 because tap sits near vref, where an nfet switch with its gate at 1.62 V
 would be cut off.
 
@@ -178,13 +179,101 @@ The larger LSB was chosen because it meets the rule with room at every
 corner and leaves the layout of the postamp as it was. The postamp's vref
 filter was then cut to 0.25 MOhm with 24 pF for the overload recovery
 (design failures, section 5.3), which also brought the offset gain to 3.5,
-so both routes are now in the design. The 30-sample trim run (extracted
-core and trim DAC, ``make sweeps``, doc/runs/trim_corners.log) gives an
-untrimmed sigma of 0.148 to 0.194 fC, codes 12 to 19 with a mean of 15.5
-to 15.8, a range of 8.6 to 10.8 sigma on each side, and a trimmed sigma of
-0.024 to 0.036 fC. With that much range, a later revision can bring the
-unit back down by a third or more, which would cut the quantisation at
-ss_hot to about 0.025 fC.
+so both routes are now in the design. The 30-sample trim run with the
+steered DAC of section 6.2 (extracted core and trim DAC, ``make sweeps``,
+doc/runs/trim_corners.log) gives an untrimmed sigma of 0.161 to 0.207 fC,
+codes 12 to 19 with a mean of 15.5 to 15.8, a range of 7.9 to 10.2 sigma
+on each side, and a trimmed sigma of 0.027 to 0.044 fC. Its samples differ
+from those of the first DAC (8.6 to 10.8 sigma, 0.148 to 0.194 fC), since
+the added devices take their own draws from the fixed seeds. A unit a third
+smaller would cut the quantisation at ss_hot to about 0.025 fC but leave
+about 5.3 sigma below the mean at ff_cold, close to the 5 sigma that a
+smaller unit must keep, so the unit was not changed.
+
+6.2 Steering for a running channel
+----------------------------------
+
+The on-chip search steps the code while the channel runs and counts hits
+a settle time later, so a code step must neither make a hit nor take long
+to settle. The first DAC switched each bit's drain line into tap or left
+it open. An open line rose to vdd, and the bit that turned on then dumped
+the line's charge into tap (design failures, section 2.10).
+
+Now each bit's drain line is always joined to tap or to a dump node, by a
+pair of W 0.42 L 0.5 pfets. The tap switch is driven from the bit's first
+inverter and the dump switch from a second, so the line reaches tap one
+gate delay before it leaves dump and is never open. With a few nA through
+an on switch, the line sits a few mV above whichever node holds it, so it
+moves by the difference of tap and dump.
+
+Dump is held at tap's level by a unity-gain five-transistor amplifier: an
+nfet pair W 4 L 1 in weak inversion with tap on one gate and dump on the
+other, a pfet mirror W 1 L 2, and a tail of nine divider units on nref
+(1.1 uA). It is not vref or vreff, whose filters would carry every step of
+32 channels into the threshold for microseconds. The off units push up to
+31 x 4.8 = 149 nA into dump at code 0 and nothing at code 31, which the
+pair takes as a split of its tail. Dump therefore moves with the code by
+2 n Ut atanh(149 / 1125), about 10 mV for n = 1.4. The first tail of
+250 nA gave 50 mV, and the LSB's drain line then swung by 88 mV (schematic,
+trimdac_switch deck at tt), hence the larger tail. The 0.3 pF gate of a
+W 6 L 6 nfet on dump puts the follower's unity gain near gm / (2 pi C) =
+(0.56 uA / 36 mV) / (2 pi 0.3 pF), about 8 MHz, well below the mirror
+pole at fm, whose load is only the two W 1 L 2 gates. Dump swings by
+under 10 mV in the runs below, with no ringing.
+
+The follower costs 1.1 uA from vdd, about 2 uW per channel against the
+0.76 mW of the channel, and the block grew by 1.1 um of height to 9835 um2
+(64 um2 more) for the second inverters, the switch pairs, the dump rail,
+the follower and its capacitor (section 10.4).
+
+The trimdac_switch bench (``signoff run signoff/trimdac.toml``, extracted
+trim DAC alone, tap held at 0.95 V) turns each bit on and off alone and
+integrates the tap current over 2 us around each edge, less the steady
+currents. The following table gives the largest charge of the ten edges,
+the swings of dump and of the drain lines over the run, and the tap
+current at code 0 in LSB currents.
+
+=========  ==============  ==========  ============  =====================
+Corner     Charge, edge    Dump swing  Drain swing   Leakage at code 0
+=========  ==============  ==========  ============  =====================
+tt         0.24 fC         8.0 mV      39 mV         4.3 pA, 0.0009 LSB
+ss_cold    0.14 fC         7.1 mV      23 mV         3.4 pA, 0.0007 LSB
+ss_hot     0.22 fC         9.0 mV      41 mV         4.7 pA, 0.0010 LSB
+ff_cold    0.20 fC         7.3 mV      32 mV         5.2 pA, 0.0010 LSB
+=========  ==============  ==========  ============  =====================
+
+The charge goes into tap, not into the preamp input, so it is not comparable
+with the test charge. At post_out it is a far smaller figure: the code step
+bench (section 6.3) puts the largest swing of post_out past the span of a
+step at 0.027 fC or less in input charge. The leakage row of the trim DAC's
+configuration holds the code 0 current to a hundredth of an LSB at every
+corner, 85 C included.
+
+6.3 Code step
+-------------
+
+The code_step bench starts the channel from its operating point at code 0
+and steps the code to 10000 at 1 us, down to 01111 at 13 us, to 01110 at
+18 us and back to 01111 at 23 us, each edge 1 ns long, with vth 1 fC below
+the lowest baseline of the four codes. For each step it finds the last time
+at which post_out lies more than half an LSB from its operating point at
+the new code, and the largest swing past the span from the old level to
+the new one. The MSB step of 16 LSB passes through the postamp's T network,
+and needs ln(32) = 3.5 of its time constants to come within half an LSB
+(0.22 us at tt in the model, 0.8 us). The following table gives the
+figures of ``signoff run signoff/whastrip.toml`` (extracted core and trim
+DAC) are in the datasheet, section 4.3: the MSB step settles in 0.61 us
+(ff_cold) to 1.09 us (ss_hot), no step swings past its span by more than
+0.027 fC, and the sequence gives no hit at any corner.
+
+The first DAC, drawn, took 8.0 to 8.8 us for the MSB step and gave 1 to 2
+hits over the same sequence at tt, ss_hot and ff_cold (code_step bench in
+``signoff sim`` while the new DAC was built; those runs are not kept in
+doc/runs), because its open drain lines swung most of the way to vdd and
+kicked the units' filtered gate. Steering alone brings the
+step within the T network's own time, so neither a cascode nor a lower
+pgate impedance was added, and the noise row did not change (section 8).
+The unit was left at 4.8 nA (section 6.1).
 
 7 Comparator
 ============
@@ -253,7 +342,7 @@ Block       wiring_fF         Nets that matter, fF
 preamp      617.6             in 38.5, pre_out 53.7, fb 3.5 (1.9 of it to in)
 postamp     431               sum 21.9, post_out 3.5, fb 8.1, tap 7.9, vreff 66 more
 comparator  111.2             post_out 5.2, vth 4.0, dsig 10.2, dref 9.4, gain 4.5
-trimdac     760.4             tap 3.3, pgate 150 (123 to vdd), pref 98
+trimdac     803.5             tap 6.5, pgate 151 (124 to vdd), pref 98, dump 12.8
 ==========  ================  ===================================================
 
 10.1 Preamp
@@ -318,15 +407,30 @@ six W 0.5 L 8 fingers, with a tied dummy at each end of every row and an
 n-well tap strip under each row. Pairs of units share a drain column. The
 MSB's eight pairs lie on a diagonal, point-symmetric about the centre, and
 the pairs of bits 1 to 3 and the diode are point-symmetric too, so the MSB
-and the rest share a centroid. Bit 0 is a single unit on the middle row.
-The nine divider units (eight in the diode, one output) form one row with
-tied dummies, beside the 1 uA copy. The bit inverters and switches sit
-under the array, one slice a bit, with the trim pins and tap on the bottom
-edge. The two filter resistors (14 and 20 segments) and the three W 20 L 20
-capacitors fill the top. The block is 57.8 by 168 um (9771 um2), and the
-trimdac_dc bench on its extracted netlist gives steps of 4.66 to 4.85 nA,
-the smallest at the MSB step, with no code below the one before it
-(signoff run signoff/trimdac.toml).
+and the rest share a centroid. Bit 0 is a single unit on the middle row,
+beside two spare fingers on vdd; its drain column ends the diffusion, and
+the row's end dummy stands after a diffusion break with every terminal on
+vdd, so no dummy gate loads d0 (the first layout tied that dummy to d0,
+about 35 fF on the line). The nine divider units (eight in the diode, one
+output) form one row with tied dummies, beside the 1 uA copy.
+
+Under the array, one slice a bit, each bit's two inverters share one
+diffusion (trim to en, en to on), and its switch pair is one diffusion of
+two fingers, tap, drain line and dump, with the drain line as the shared
+middle column under the bit's riser. The pfets' en bar and the switch
+pair's en bar lie at one height and are joined in li. The tap rail runs in
+met2 below the switch pairs and the dump rail above them. Right of the
+slices, the follower's input pair is drawn as ABBA fingers (tap outside,
+dump inside) over a shared tail column, its pfet mirror sits above it in
+the units' well, and the nine tail units stand in three rows of three
+fingers whose columns line up under one met1 strap each; nref comes down to
+them in met3 from the divider. Left of the slices, the dump capacitor is
+two W 3 L 6 fingers. The trim pins and tap are on the bottom edge. The two
+filter resistors (14 and 20 segments) and the three W 20 L 20 capacitors
+fill the top. The block is 57.8 by 169.1 um (9835 um2), and the trimdac_dc
+bench on its extracted netlist gives steps of 4.66 to 4.96 nA over the four
+corners, with no code below the one before it (signoff run
+signoff/trimdac.toml).
 
 11 On-chip trim search
 ======================
@@ -382,8 +486,8 @@ of 0.137 and 0.148 fC) and N = 64, that is 0.021 and 0.023 fC. The search
 keeps the largest code whose threshold lies at or above the strobe charge,
 so the residual spreads evenly over one LSB. It lies half an LSB above the
 target on average, and this offset is common to every channel, and its
-spread is LSB / sqrt(12), 0.036 fC at ss_hot with its LSB of 0.125 fC. In
-quadrature the search should give about 0.042 fC at ss_hot against the
+spread is LSB / sqrt(12), 0.038 fC at ss_hot with its LSB of 0.131 fC. In
+quadrature the search should give about 0.044 fC at ss_hot against the
 0.06 fC row. One strobe a bit, as in the array bench, scatters each
 decision by 0.18 fC, more than one LSB, so the array bench's pass depends on
 its lack of transient noise and not on the majority.
@@ -404,10 +508,11 @@ The production settle time is 120 cycles, 3 us at 40 MHz. The code step
 reaches post_out through the T network, and the MSB step of 16 LSB needs
 ln(32) = 3.5 time constants to come within half an LSB, 0.8 us at tt and up
 to 1.75 us where Rf2 Cf2 is 0.5 us. The search model uses the T network's
-time constant alone. The landed trim DAC settles far more slowly (about
-9 us for the MSB, review of the production trim range, finding T2), so the
-3 us setting holds only for a DAC that steers its currents, and the search
-model does not yet stand for the landed DAC.
+time constant alone. The first trim DAC settled far more slowly (about
+9 us for the MSB, review of the production trim range, finding T2). The
+steered DAC's MSB step settles in 0.61 to 1.09 us on the extracted core
+(code_step bench, section 6.3), within the T network's own time, so the
+3 us setting holds with room and the search model stands for it.
 
 A production search takes 5 x (settle + N x spacing) = 5 x (3 + 64) us =
 335 us.

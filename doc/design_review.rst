@@ -213,21 +213,24 @@ E5    The preamp's 240 uA reaches its     minor     Via arrays at the ring, met5
 
 The landed trim DAC, its layout and the postamp and bias changes were read
 ahead of the column and the array, with decks of the reviewers' own on the
-extracted core. T5 is fixed, and the logic clears every hit latch at the
-end of the settle time (T1). The rest are not fixed yet. The following
-table lists them.
+extracted core. T1, T2 and T5 are fixed: the trim DAC steers each bit
+between tap and a held dump node, and the logic clears every hit latch at
+the end of the settle time. T3 and T4 belong to the bias block, which is
+not drawn yet. The following table lists them.
 
 ====  ==================================  ========  ====================================  ======================================
 Item  Failing case                        Severity  Fix                                   Covered by
 ====  ==================================  ========  ====================================  ======================================
-T1    A bit switched on dumps its         blocker   Steer each bit between tap and a      Logic bench (settle-end clear). The
-      floating drain line into tap and              held dump node, every dummy gate on   steered DAC and its code-step bench
-      gives a false hit with no charge.             its rail, latches cleared at the end  are not built yet.
-                                                    of the settle time
-T2    The MSB step settles in about       blocker   Steering, and a cascode or a lower    Not built yet (code-step bench and
-      9 us.                                         pgate impedance                       its rows). The search model uses the
-                                                                                          T network's settling alone (design
-                                                                                          notes 11.3).
+T1    A bit switched on dumps its         blocker   Steer each bit between tap and a      code_step_hits, 0 at every corner
+      floating drain line into tap and              held dump node, every dummy gate on   (code_step, extracted core and trim
+      gives a false hit with no charge.             its rail, latches cleared at the end  DAC); trimdac_switch charge and
+                                                    of the settle time                    swings; the trim DAC run's extracted
+                                                                                          netlist, read once: d0 meets only
+                                                                                          the LSB unit and its two switches;
+                                                                                          logic bench (settle-end clear)
+T2    The MSB step settles in about       blocker   Steering; no cascode or lower pgate   code_step_settle, at most 2 us at
+      9 us.                                         impedance was needed                  every corner (code_step, extracted
+                                                                                          core and trim DAC)
 T3    The PTAT gate cannot drive 32       major     Buffered gate or own diodes for the   Not built yet (bias_startup, pending)
       columns' mirrors in time.                     column copies
 T4    The vref follower's load is 2.5     major     Source-follower output or at least    Not built yet (bias_startup, pending)

@@ -241,18 +241,24 @@ d.rect("nwell", RISER["d0"] - SX - 0.4, YAP - 0.18, RISER["d4"] + 1.2, YB - 1.4)
 # ----------------------------------------------------------------------------
 # Right of the switches: the input pair as ABBA fingers (tap outside, dump
 # inside) above a shared tail column, its pfet mirror above it in the units'
-# well, and the two tail units on nref, which comes down from the divider in
-# m3. Left of the switches: the dump capacitor, two W 3 fingers.
+# well, and the nine tail units on nref, which comes down from the divider
+# in m3, in three rows of three fingers. The rows' columns line up, so one
+# m1 strap joins each column.
+# Left of the switches: the dump capacitor, two W 3 fingers.
 XF = 35.0            # input pair
 YF = 1.2
 XT = 42.0            # tail units
+Y_TROWS = (1.0, 3.05, 5.1)  # bars below, 0.21 from the fingers of the row below
 YM = 4.6             # mirror
 Y_TAIL = 0.8         # tail link, m2
 Y_FM = 4.0           # fm link, m2
 fpair = d.mos(XF, YF, "n", 2.0, 1.0, ["tap", "dump", "dump", "tap"],
               ["fm", "tail", "dump", "tail", "fm"], bars={"tap": "bottom", "dump": "top"})
-tail = d.mos(XT, YF, "n", 1.0, 4.0, ["nref", "nref"], ["vss", "tail", "vss"],
-             bars={"nref": "top"})
+tails = []
+for y in Y_TROWS:
+    tails.append(d.mos(XT, y, "n", 1.0, 4.0, ["nref"] * 3, ["vss", "tail", "vss", "tail"],
+                       bars={"nref": "bottom"}))
+tail = tails[0]
 mirror = d.mos(XF, YM, "p", 1.0, 2.0, ["fm", "fm"], ["fm", "vdd", "dump"],
                bars={"fm": "top"})
 fc, tc, mc = fpair["cols"], tail["cols"], mirror["cols"]
@@ -263,13 +269,21 @@ bar_reach(bar, X_TAP)
 d.via(X_TAP, bar["y"], "li", "m1")
 d.via(X_TAP, bar["y"], "m1", "m3")
 
-# tail: the pair's two tail columns and the tail units' middle column
-for x in (fc[1], fc[3], tc[1]):
+# tail: the pair's two tail columns and the tail units' two tail straps
+# (the m2 link stops short of the nref riser, and an m1 link above the top
+# row joins the two straps)
+for x in (fc[1], fc[3]):
     column(x, Y_TAIL, YF)
+for x in (fc[1], fc[3], tc[1]):
     d.via(x, Y_TAIL, "m1", "m2")
 hline("m2", fc[1], tc[1], Y_TAIL)
+top = tails[-1]["y"][1]
+Y_TLINK = top + 0.4
+column(tc[1], Y_TAIL, Y_TLINK)
+column(tc[3], tails[0]["y"][0], Y_TLINK)
+hline("m1", tc[1], tc[3], Y_TLINK, 0.23)
 for x in (tc[0], tc[2]):
-    column(x, -0.2, YF)
+    column(x, -0.2, top)
 
 # dump: the pair's middle column and bar, the mirror's output, the rail
 bar = fpair["bars"]["dump"]
@@ -293,8 +307,8 @@ hline("m2", fc[0], fc[4], Y_FM)
 column(mc[1], mirror["y"][1], YB - 1.39 + 0.2)
 d.rect("nwell", XF - 2.0, YM - 0.18, mirror["x"][1] + 0.18, YB - 1.4)
 
-# nref reaches the tail units' bar from the divider, drawn below
-bar_nref = tail["bars"]["nref"]
+# nref reaches the tail units' bars from the divider, drawn below
+bars_nref = [t["bars"]["nref"] for t in tails]
 
 # dump capacitor, gate on dump, every column on vss
 cap = d.mos(1.5, 1.0, "n", 3.0, 6.0, ["dump", "dump"], ["vss", "vss", "vss"],
@@ -350,9 +364,10 @@ d.via(x_nref, bar_l["y"], "li", "m1")
 # nref down to the follower's tail units, from the divider's fourth column
 X_NREF = right["cols"][3]
 d.via(X_NREF, bar_r["y"], "m1", "m3")
-d.via(X_NREF, bar_nref["y"], "li", "m1")
-d.via(X_NREF, bar_nref["y"], "m1", "m3")
-vline("m3", X_NREF, bar_nref["y"], bar_r["y"])
+for bar in bars_nref:
+    d.via(X_NREF, bar["y"], "li", "m1")
+    d.via(X_NREF, bar["y"], "m1", "m3")
+vline("m3", X_NREF, bars_nref[0]["y"], bar_r["y"])
 
 # ----------------------------------------------------------------------------
 # Filter resistors

@@ -9,19 +9,19 @@ The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, every 
 
 ## 1 Results
 
-The table below gives every row of the specification as printed by `signoff run signoff/whastrip.toml` on this revision (4 corners, 30 fixed-seed mismatch samples for the trim rows). The preamp, postamp, comparator and trim DAC are drawn, and every channel bench simulates their netlists as Magic extracted them from the layout. The bias block is not drawn yet and is simulated as its schematic, so signoff's own table calls these rows "met on the schematic". The last column names the bench, and "extracted core" means the four drawn blocks were extracted in that run.
+The table below gives every row of the specification as printed by `signoff run signoff/whastrip.toml` on this revision (4 corners, 30 fixed-seed mismatch samples for the trim rows). The preamp, postamp, comparator and trim DAC (the steered DAC of datasheet section 4.3) are drawn, and every channel bench simulates their netlists as Magic extracted them from the layout. The bias block is not drawn yet and is simulated as its schematic, so signoff's own table calls these rows "met on the schematic". The last column names the bench, and "extracted core" means the four drawn blocks were extracted in that run.
 
 | Row | Limit | tt | Worst corner | Met | Source |
 |-----|-------|----|--------------|-----|--------|
 | Peaking time, 4 fC | 15 to 25 ns | 20.1 ns | 23.2 ns (ss_hot), 17.2 ns (ff_cold) | yes | extracted core, pulse |
 | Noise at 5 pF | below 1000 e | 855 e | 921 e (ss_hot) | yes | extracted core, noise |
 | Time walk, 1.25 to 10 fC | below 16 ns | 11.8 ns | 13.7 ns (ss_hot) | yes | extracted core, walk |
-| Threshold spread after trim | below 0.06 fC rms | 0.031 fC | 0.036 fC (ss_hot) | yes | extracted core, trim, 30 samples |
-| Threshold spread before trim | printed | 0.168 fC | 0.194 fC (ss_hot) | printed | extracted core, trim, 30 samples |
-| Baseline shift at 1 uA leakage | below 10 mV | 0.0005 mV | 0.0005 mV (tt) | yes | extracted core, leakage |
-| 4 fC gain loss at 1 uA leakage | below 10% | 0.13% | 1.05% (ff_cold) | yes | extracted core, leakage |
-| Recovery after 4 pC | below 2.5 us | 1.05 us | 1.80 us (ss_cold) | yes | extracted core, overload |
-| Channel power | below 1.0 mW (tt) | 0.759 mW | tt only | yes | extracted core, power |
+| Threshold spread after trim | below 0.06 fC rms | 0.033 fC | 0.044 fC (ss_hot) | yes | extracted core, trim, 30 samples |
+| Threshold spread before trim | printed | 0.180 fC | 0.207 fC (ss_hot) | printed | extracted core, trim, 30 samples |
+| Baseline shift at 1 uA leakage | below 10 mV | 0.0002 mV | 0.0005 mV (ff_cold) | yes | extracted core, leakage |
+| 4 fC gain loss at 1 uA leakage | below 10% | 0.13% | 0.94% (ss_cold) | yes | extracted core, leakage |
+| Recovery after 4 pC | below 2.5 us | 1.00 us | 1.80 us (ss_cold) | yes | extracted core, overload |
+| Channel power | below 1.0 mW (tt) | 0.761 mW | tt only | yes | extracted core, power |
 | Supply rejection (stretch) | above 20 dB | -1.5 dB | -2.5 dB (ff_cold) | no | extracted core, psrr |
 | Function, typical | 0 errors | 0 | tt only | yes | extracted core, function |
 | Function, every corner | 0 errors | 0 | 0 | yes | extracted core, function |
@@ -29,8 +29,10 @@ The table below gives every row of the specification as printed by `signoff run 
 | Postamp phase margin | above 45 deg | 81.8 deg | 75.0 deg (ss_cold) | yes | extracted postamp and comparator, postamp_loop |
 | Start-up | 0 errors | 0 | 0 | yes | extracted core, startup |
 | Model noise against transistors | below 10% | 0.2% | 2.2% (ss_hot) | yes | model from block runs against the extracted core, model |
+| Code step: MSB step settled within half an LSB (project) | below 2.0 us | 0.81 us | 1.09 us (ss_hot) | yes | extracted core and trim DAC, code_step |
+| Code step: hits over the step sequence (project) | 0 | 0 | 0 | yes | extracted core and trim DAC, code_step |
 
-The project adds three rows of its own on the overload, all from the overload bench. The 4 pC charge must give exactly one hit (1 at every corner). The recovery with 1 uA of sensor leakage must also stay below 2.5 us (1.10 us at tt, 1.95 us at ss_cold). The postamp may swing no more than 10 mV below its baseline from 1.5 to 2.5 us after the charge (0 mV at every corner). The overload bench finds each recovery by bisection to 50 ns, with the strip and the overload's injection capacitor holding 5 pF together.
+The project adds two rows of its own on trim code steps, which the on-chip search makes while the channel runs (the code_step bench: the MSB on, a step down from 10000 to 01111 and the LSB alone, with the threshold 1 fC below the lowest baseline), and three on the overload, all from the overload bench. The 4 pC charge must give exactly one hit (1 at every corner). The recovery with 1 uA of sensor leakage must also stay below 2.5 us (1.10 us at tt, 1.95 us at ss_cold). The postamp may swing no more than 10 mV below its baseline from 1.5 to 2.5 us after the charge (0 mV at every corner). The overload bench finds each recovery by bisection to 50 ns, with the strip and the overload's injection capacitor holding 5 pF together.
 
 Each drawn block also has its own configuration, whose last line is SIGNOFF PASS: KLayout's and Magic's DRC, Magic's extraction and netgen's LVS, and the block's row on its extracted netlist at the four corners.
 
@@ -39,7 +41,7 @@ Each drawn block also has its own configuration, whose last line is SIGNOFF PASS
 | preamp | 9240 um2 | 618 fF | phase margin 77.3 deg (ff_cold, 5 pF) | signoff run signoff/preamp.toml |
 | postamp | 17303 um2 | 431 fF | phase margin 75.0 deg (ss_cold) | signoff run signoff/postamp.toml |
 | comparator | 3723 um2 | 111 fF | 0 wrong hit decisions at every corner | signoff run signoff/comparator.toml |
-| trimdac | 9771 um2 | 760 fF | 0 codes below the one before at every corner | signoff run signoff/trimdac.toml |
+| trimdac | 9835 um2 | 803 fF | 0 codes below the one before at every corner; code 0 leakage 0.0010 LSB (ff_cold), limit 0.01 | signoff run signoff/trimdac.toml |
 
 The comparator's configuration also plants a layout fault, its post_out and vth labels swapped (`tests/faults/comparator_pins_swapped.patch`), which LVS catches.
 
@@ -48,7 +50,7 @@ The comparator's configuration also plants a layout fault, its post_out and vth 
 ![comparator layout](doc/img/layout_comparator.png)
 ![trim DAC layout](doc/img/layout_trimdac.png)
 
-The trim range reaches 8.6 to 10.8 sigma of the untrimmed spread on each side of its mean at every corner, and the 30-sample run picks codes 12 to 19 (datasheet, section 4.1). The supply rejection is a stretch row and gates nothing. It is about 40 dB at 1 kHz but falls to about 0 dB from 10 to 30 MHz, where the preamp's own supply reaches pre_out at -17 to -20 dB and the postamp's gain carries it to post_out. Two recorded attempts each gained about 4 dB and were not kept.
+The trim range reaches 7.9 to 10.2 sigma of the untrimmed spread on each side of its mean at every corner, and the 30-sample run picks codes 12 to 19, never 0 or 31 (datasheet, section 4.1). The supply rejection is a stretch row and gates nothing. It is about 40 dB at 1 kHz but falls to about 0 dB from 10 to 30 MHz, where the preamp's own supply reaches pre_out at -17 to -20 dB and the postamp's gain carries it to post_out. Two recorded attempts each gained about 4 dB and were not kept.
 
 The channel configuration also plants two circuit faults, each caught by its row: the comparator's inputs swapped at the top level (function_typical) and the preamp feedback resistor drawn and netlisted ten times short (noise). `signoff/pending`, which `make test` prints, holds the unmet supply rejection stretch row, under keys that signoff does not judge the rows of the bias block and the channel column that are not built yet, and the two array rows of `signoff/array.toml`. The last line of `signoff run signoff/whastrip.toml` is SIGNOFF PASS.
 
