@@ -362,27 +362,27 @@ beside the off-chip procedure's. Each sample's thresholds come from the
 trim bench's DC runs, its noise from the noise bench run on the same sample,
 and the pulse shape and code-step time constant from the model fitted to
 the same sample. The search runs with the production settings and
-Gaussian noise drawn afresh for every strobe (trimsearch bench,
-``signoff run signoff/array.toml``, extracted core and trim DAC, bias block
-as its schematic). The off-chip figures are the trim bench's
+Gaussian noise drawn afresh for every strobe (trimsearch bench of
+``signoff run signoff/array.toml``, here from ``signoff sim`` of that bench
+at each corner, extracted core and trim DAC, bias block as its schematic). The off-chip figures are the trim bench's
 (``signoff run signoff/whastrip.toml``).
 
 ===========  ==============  =================  ==============  ==================
 Corner       Channel noise   Search, spread     Search codes    Off-chip, spread
 ===========  ==============  =================  ==============  ==================
-tt           0.136 fC        0.038 fC           12 to 18        0.031 fC
-ss_cold      0.118 fC        0.045 fC           12 to 18        0.028 fC
-ss_hot       0.147 fC        0.045 fC           12 to 18        0.036 fC
-ff_cold      0.124 fC        0.033 fC           12 to 19        0.024 fC
+tt           0.137 fC        0.034 fC           12 to 19        0.033 fC
+ss_cold      0.119 fC        0.041 fC           12 to 18        0.032 fC
+ss_hot       0.148 fC        0.042 fC           12 to 18        0.044 fC
+ff_cold      0.124 fC        0.035 fC           12 to 19        0.027 fC
 ===========  ==============  =================  ==============  ==================
 
 The limit is 0.06 fC at every corner. The search leaves each threshold half
 an LSB above the strobe charge on average, an offset common to every
 channel, and its spread adds the majority's scatter (1.25 sigma_Q / sqrt(N),
 about 0.02 fC) to the quantisation of one LSB. The model's code step follows
-the T network alone, 0.17 to 0.30 us, so the 3 us settle holds for a DAC
-that steers its currents. The landed trim DAC settles in about 9 us, and a
-search at the production settle time is not yet shown on it.
+the T network alone, 0.17 to 0.30 us, and the steered trim DAC's MSB step
+settles in 0.61 to 1.09 us on the extracted core (section 4.3), so the 3 us
+settle holds. A search at transistor level waits for the array bench.
 
 The logic was taken through the kit's stock OpenROAD flow for sky130hd at
 40 MHz, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty

@@ -63,7 +63,7 @@ The 32-channel array's trim search has its own configuration, `signoff/array.tom
 | Route violations | 0 | 0 | yes | stock flow, flow |
 | Setup slack, slow / fast | at least 0 ns | 2.99 / 4.22 ns | yes | routed logic in OpenSTA, 5% derate, flow |
 | Hold slack, slow / fast | at least 0 ns | 0.29 / 0.11 ns | yes | routed logic in OpenSTA, 5% derate, flow |
-| Trimmed spread of the search | below 0.06 fC rms | 0.038 fC (tt), 0.045 fC (ss_hot) | yes | model with the extracted core's thresholds and noise, trimsearch, 30 samples |
+| Trimmed spread of the search | below 0.06 fC rms | 0.034 fC (tt), 0.042 fC (ss_hot) | yes | model with the extracted core's thresholds and noise, trimsearch, 30 samples |
 | Array function, typical and every corner | 0 errors | | not built | pending |
 
 The logic has 3807 cells in 51134 um2, more than twice the plan's estimate (design notes, section 11.4). The configuration plants a logic fault, a majority of at least N/2 where more than N/2 is meant (`tests/faults/logic_majority.patch`), which the logic bench catches. The array rows stand in `signoff/pending`, so the last line of `signoff run signoff/array.toml` is SIGNOFF OPEN until the array is built at transistor level.
