@@ -43,6 +43,9 @@ xmtail   tail     nbf      vss      vss   sky130_fd_pr__nfet_01v8     w=14    l=
 * lvt pair near weak inversion, W L 40 for offset
 xmin1    d1       sum      tail     vss   sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmin2    d2       vreff    tail     vss   sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
+* end dummies of the pair's row, gates on vss, both sides on d1
+xmdum1   d1       vss      d1       vss   sky130_fd_pr__nfet_01v8_lvt w=5     l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdum2   d1       vss      d1       vss   sky130_fd_pr__nfet_01v8_lvt w=5     l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sources 7:1 off the reference, twice the pair's half current
 xmsrc1   d1       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=35    l=2    ad=10.15 as=10.15 pd=70.58 ps=70.58
 xmsrc2   d2       pb       vdd      vdd   sky130_fd_pr__pfet_01v8_lvt w=35    l=2    ad=10.15 as=10.15 pd=70.58 ps=70.58

@@ -178,6 +178,8 @@ class Drawing:
                A net not named joins at the bottom. 'tie' is for a dummy at
                either end: its gate gets its own contact on top, strapped in
                li to the outer column, so gate, source and drain are one net.
+               'rail' is for an end dummy whose gate goes to a supply: the
+               same contact on top, left for the caller to wire.
         Every column gets licons, an li strip, mcons and an m1 strip over
         the diffusion. Returns the columns' x centres, the diffusion's y
         range and, for each bar, its li strip box and ends.
@@ -207,6 +209,7 @@ class Drawing:
         # gates and their bars: a finger reaches its own bar; the others end
         # 0.13 past the diffusion, 0.22 short of the bar (poly.2)
         sides = {}
+        rails = []
         for i, net in enumerate(gates):
             gx = x + sd + i * pitch
             side = bars.get(net, "bottom")
@@ -214,16 +217,23 @@ class Drawing:
                 if i not in (0, n - 1) or cols[0 if i == 0 else n] != net:
                     raise ValueError(f"tied dummy {net} must be an end finger on its own column")
                 continue
+            if side == "rail":
+                if i not in (0, n - 1):
+                    raise ValueError(f"rail dummy {net} must be an end finger")
+                continue
             sides.setdefault(side, []).append((net, gx))
         for i, net in enumerate(gates):
             gx = x + sd + i * pitch
             side = bars.get(net, "bottom")
             lo = y - (BAR_GAP + BAR_H if side == "bottom" else 0.13)
-            hi = y2 + (BAR_GAP + BAR_H if side in ("top", "tie") else 0.13)
+            hi = y2 + (BAR_GAP + BAR_H if side in ("top", "tie", "rail") else 0.13)
             self.rect("poly", gx, lo, gx + l, hi)
             if side == "tie":
                 self.tie(gx, l, y2, colx[0 if i == 0 else n])
-        out = {"cols": colx, "y": (snap(y), snap(y2)), "x": (snap(x), snap(x2)), "bars": {}}
+            if side == "rail":
+                rails.append(self.tie(gx, l, y2, None))
+        out = {"cols": colx, "y": (snap(y), snap(y2)), "x": (snap(x), snap(x2)), "bars": {},
+               "rails": rails}
         for side, fingers in sides.items():
             nets = {net for net, _ in fingers}
             if len(nets) != 1:
@@ -246,15 +256,20 @@ class Drawing:
         return out
 
     def tie(self, gx, l, y2, colx):
-        """Gate contact of an end dummy, strapped in li to its outer column."""
+        """Gate contact of an end dummy, strapped in li to its outer column
+        unless colx is None. Returns the contact's centre."""
         half = max(l / 2, 0.165)
         mid = gx + l / 2
         by1, by2 = y2 + BAR_GAP, y2 + BAR_GAP + BAR_H
         self.rect("poly", mid - half, by1, mid + half, by2)
         self.rect("licon", mid - 0.085, by1 + 0.08, mid + 0.085, by2 - 0.08)
         self.rect("npc", mid - half - 0.1, by1 - 0.02, mid + half + 0.1, by2 + 0.02)
-        self.rect("li", min(mid - 0.165, colx - 0.085), by1 + 0.08, max(mid + 0.165, colx + 0.085), by2 - 0.08)
-        self.rect("li", colx - 0.085, y2, colx + 0.085, by2 - 0.08)
+        if colx is None:
+            self.rect("li", mid - 0.165, by1 + 0.08, mid + 0.165, by2 - 0.08)
+        else:
+            self.rect("li", min(mid - 0.165, colx - 0.085), by1 + 0.08, max(mid + 0.165, colx + 0.085), by2 - 0.08)
+            self.rect("li", colx - 0.085, y2, colx + 0.085, by2 - 0.08)
+        return (snap(mid), snap((by1 + by2) / 2))
 
     # ------------------------------------------------------------------
     # taps and guard rings

@@ -205,10 +205,12 @@ d.label("m4", "pre_out", (cc_m4[0] + cc_m4[2]) / 2, (cc_m4[1] + cc_m4[3]) / 2)
 # Input pair
 # ----------------------------------------------------------------------------
 # ABBA in four groups, sum on the top bar towards the plate, vreff below.
-pair_gates = ["d1"] + ["sum", "vreff", "vreff", "sum"] * 4 + ["d1"]
+# The end dummies' gates go to vss, left and right of the pair, down to the
+# substrate tap.
+pair_gates = ["vss"] + ["sum", "vreff", "vreff", "sum"] * 4 + ["vss"]
 pair_cols  = ["d1", "d1"] + ["tail", "d2", "tail", "d1"] * 4 + ["d1"]
 pair = d.mos(96.0, 36.0, "n", 5, 1, pair_gates, pair_cols, lvt=True,
-             bars={"sum": "top", "vreff": "bottom", "d1": "tie"})
+             bars={"sum": "top", "vreff": "bottom", "vss": "rail"})
 pc_x = pair["cols"]
 
 
@@ -225,6 +227,13 @@ Y_PAIR_TAP = 32.3
 d.tap("p", 96.5, Y_PAIR_TAP, 119.5, Y_PAIR_TAP + 0.41)
 d.rect("m1", 85.5, Y_PAIR_TAP, 96.5, Y_PAIR_TAP + 0.41)
 d.rect("m1", 85.5, Y_PAIR_TAP, 85.91, Y_CAP_TAP + 0.41)
+
+X_DUMMY_VSS = (94.7, 120.0)
+for (x, y), x_vss in zip(pair["rails"], X_DUMMY_VSS):
+    d.contact(x, y)
+    hline("m1", x, x_vss, y, 0.23)
+    vline("m1", x_vss, Y_PAIR_TAP + 0.2, y, 0.23)
+hline("m1", 119.5, X_DUMMY_VSS[1], Y_PAIR_TAP + 0.205, 0.41)
 
 # tracks below the pair
 Y_D1   = 34.7
