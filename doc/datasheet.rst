@@ -87,7 +87,7 @@ The drawn blocks have the following sizes and extracted wiring
 Block       Area, um2   Wiring, fF        Own row, worst corner
 ==========  ==========  ================  =============================================
 preamp      9240        618               phase margin 77.3 deg (ff_cold, 5 pF)
-postamp     17303       431               phase margin 75.0 deg (ss_cold)
+postamp     17303       432               phase margin 75.1 deg (ss_cold)
 comparator  3723        111               0 wrong hit decisions at every corner
 trimdac     9835        803               0 codes below the one before, every corner
 ==========  ==========  ================  =============================================
@@ -227,10 +227,10 @@ model's offsets come from 8 fixed-seed samples, the trim bench's from 30).
 Corner       Model ENC   Transistor ENC   Difference    Trimmed spread,      Untrimmed spread,
                                                         model / trim bench   model / trim bench
 ===========  ==========  ===============  ============  ===================  ===================
-tt           856 e       855 e            0.2%          0.031 / 0.033 fC     0.226 / 0.180 fC
-ss_cold      736 e       743 e            0.9%          0.031 / 0.032 fC     0.234 / 0.191 fC
-ss_hot       942 e       921 e            2.2%          0.038 / 0.044 fC     0.267 / 0.207 fC
-ff_cold      772 e       776 e            0.5%          0.025 / 0.027 fC     0.198 / 0.161 fC
+tt           856 e       854 e            0.2%          0.031 / 0.033 fC     0.226 / 0.180 fC
+ss_cold      736 e       742 e            0.8%          0.031 / 0.032 fC     0.234 / 0.191 fC
+ss_hot       941 e       921 e            2.3%          0.038 / 0.045 fC     0.267 / 0.207 fC
+ff_cold      772 e       776 e            0.4%          0.025 / 0.027 fC     0.198 / 0.161 fC
 ===========  ==========  ===============  ============  ===================  ===================
 
 The same run holds the model to the transistor noise bench at 2 and 10 pF
@@ -242,16 +242,16 @@ shorter than the pulse bench's figure).
 ===========  ===============  ===============  ========================
 Corner       Error at 2 pF    Error at 10 pF   Peaking, model / transistor
 ===========  ===============  ===============  ========================
-tt           0.4%             0.9%             17.5 / 18.2 ns
-ss_cold      1.7%             0.5%             17.7 / 18.9 ns
-ss_hot       1.6%             2.9%             20.0 / 21.1 ns
-ff_cold      1.0%             0.1%             15.1 / 15.6 ns
+tt           0.3%             0.9%             17.5 / 18.2 ns
+ss_cold      1.6%             0.5%             17.8 / 19.0 ns
+ss_hot       1.7%             2.9%             20.1 / 21.1 ns
+ff_cold      1.0%             0.2%             15.1 / 15.6 ns
 ===========  ===============  ===============  ========================
 
 The predicted S-curve width is the ENC in charge, 0.118 fC (ss_cold) to
 0.151 fC (ss_hot). The model's untrimmed spread is above the trim bench's,
 because its 8 samples and the trim bench's 30 draw different mismatch. Its
-trimmed spread is set by the LSB and follows the trim bench within 0.006 fC
+trimmed spread is set by the LSB and follows the trim bench within 0.007 fC
 (ss_hot), where the LSB is largest.
 About half of the remaining peaking difference is a large-signal effect,
 since the 4 fC transient peaks 0.35 to 0.7 ns later than the small-signal

@@ -296,7 +296,7 @@ The noise bench gave 838 e at tt and 904 e at ss_hot on the schematic
 is met at every corner with 96 e of margin at ss_hot. The model bench
 (model bench, tt, extracted core) puts the postamp's own noise, referred to
 the input, at about 236 e in quadrature, against 150 e in the plan, and its
-total agrees with the noise bench within 2.2% at every corner (model bench,
+total agrees with the noise bench within 2.3% at every corner (model bench,
 ``signoff sim``, every corner, with the fit of section 12). Note
 that the faster postamp (section 1) widens the noise bandwidth, and that the
 preamp load mirror runs about 8% low at ss_cold (section 5).
@@ -340,7 +340,7 @@ each net (pex, signoff run of each block configuration).
 Block       wiring_fF         Nets that matter, fF
 ==========  ================  ===================================================
 preamp      617.6             in 38.5, pre_out 53.7, fb 3.5 (1.9 of it to in)
-postamp     431               sum 21.9, post_out 3.5, fb 8.1, tap 7.9, vreff 66 more
+postamp     431.9             sum 21.9, post_out 3.5, fb 8.1, tap 7.9, vreff 66 more
 comparator  111.2             post_out 5.2, vth 4.0, dsig 10.2, dref 9.4, gain 4.5
 trimdac     803.5             tap 6.5, pgate 151 (124 to vdd), pref 98, dump 12.8
 ==========  ================  ===================================================
@@ -370,7 +370,10 @@ network, every arm node at the bottom edge. R1's segments are drawn as four
 of 49 um and R2's as two of 50 um, which adds 0.8% and 0.5%. Cc and Cf2 sit
 under R1's sum end, and the input pair lies under Cc, its sum bar facing
 the plates, so sum runs about 5 um. The pair is four ABBA groups of W 5
-fingers with tied dummies, and the sources and sinks are ABBA rows as well.
+fingers with an end dummy on each side, whose gate goes to vss in met1
+beside the row (the first layout tied it to d1); the dummies stand in the
+schematic as two W 5 L 1 devices on d1. The sources and sinks are ABBA rows
+as well.
 The up clamp has its own n-well and tap on fb. The cascodes and the load
 capacitor sit next to R2's fb end, so post_out and fb end 0.6 um apart.
 

@@ -189,7 +189,10 @@ A5    The array rows take about half of   major     Both rows from the same runs
 
 The layout scripts, their GDS and the extracted netlists were read ahead of
 the channel column. None of these findings is fixed yet. They belong to the
-column and are listed so that the table names every finding.
+column and are listed so that the table names every finding. Of the lesser
+points, the postamp pair's end dummies now have their gates on vss (postamp
+configuration, LVS against the schematic's two dummy devices on d1); Cc and
+Cf2 are still squares of different size.
 
 ====  ==================================  ========  ====================================  ======================================
 Item  Failing case                        Severity  Fix                                   Covered by

@@ -14,21 +14,21 @@ The table below gives every row of the specification as printed by `signoff run 
 | Row | Limit | tt | Worst corner | Met | Source |
 |-----|-------|----|--------------|-----|--------|
 | Peaking time, 4 fC | 15 to 25 ns | 20.1 ns | 23.2 ns (ss_hot), 17.2 ns (ff_cold) | yes | extracted core, pulse |
-| Noise at 5 pF | below 1000 e | 855 e | 921 e (ss_hot) | yes | extracted core, noise |
-| Time walk, 1.25 to 10 fC | below 16 ns | 11.8 ns | 13.7 ns (ss_hot) | yes | extracted core, walk |
-| Threshold spread after trim | below 0.06 fC rms | 0.033 fC | 0.044 fC (ss_hot) | yes | extracted core, trim, 30 samples |
+| Noise at 5 pF | below 1000 e | 854 e | 921 e (ss_hot) | yes | extracted core, noise |
+| Time walk, 1.25 to 10 fC | below 16 ns | 11.9 ns | 13.7 ns (ss_hot) | yes | extracted core, walk |
+| Threshold spread after trim | below 0.06 fC rms | 0.033 fC | 0.045 fC (ss_hot) | yes | extracted core, trim, 30 samples |
 | Threshold spread before trim | printed | 0.180 fC | 0.207 fC (ss_hot) | printed | extracted core, trim, 30 samples |
 | Baseline shift at 1 uA leakage | below 10 mV | 0.0002 mV | 0.0005 mV (ff_cold) | yes | extracted core, leakage |
-| 4 fC gain loss at 1 uA leakage | below 10% | 0.13% | 0.94% (ss_cold) | yes | extracted core, leakage |
+| 4 fC gain loss at 1 uA leakage | below 10% | 0.13% | 0.93% (ss_cold) | yes | extracted core, leakage |
 | Recovery after 4 pC | below 2.5 us | 1.00 us | 1.80 us (ss_cold) | yes | extracted core, overload |
 | Channel power | below 1.0 mW (tt) | 0.761 mW | tt only | yes | extracted core, power |
-| Supply rejection (stretch) | above 20 dB | -1.5 dB | -2.5 dB (ff_cold) | no | extracted core, psrr |
+| Supply rejection (stretch) | above 20 dB | -1.4 dB | -2.4 dB (ff_cold) | no | extracted core, psrr |
 | Function, typical | 0 errors | 0 | tt only | yes | extracted core, function |
 | Function, every corner | 0 errors | 0 | 0 | yes | extracted core, function |
 | Preamp phase margin, 1 and 5 pF | above 45 deg | 79.9 deg (5 pF) | 77.3 deg (ff_cold, 5 pF) | yes | extracted preamp, preamp_loop |
-| Postamp phase margin | above 45 deg | 81.8 deg | 75.0 deg (ss_cold) | yes | extracted postamp and comparator, postamp_loop |
+| Postamp phase margin | above 45 deg | 81.9 deg | 75.1 deg (ss_cold) | yes | extracted postamp and comparator, postamp_loop |
 | Start-up | 0 errors | 0 | 0 | yes | extracted core, startup |
-| Model noise against transistors | below 10% | 0.2% | 2.2% (ss_hot) | yes | model from block runs against the extracted core, model |
+| Model noise against transistors | below 10% | 0.2% | 2.3% (ss_hot) | yes | model from block runs against the extracted core, model |
 | Code step: MSB step settled within half an LSB (project) | below 2.0 us | 0.81 us | 1.09 us (ss_hot) | yes | extracted core and trim DAC, code_step |
 | Code step: hits over the step sequence (project) | 0 | 0 | 0 | yes | extracted core and trim DAC, code_step |
 
@@ -39,7 +39,7 @@ Each drawn block also has its own configuration, whose last line is SIGNOFF PASS
 | Block | Area | Extracted wiring | Row, worst corner | Source |
 |-------|------|------------------|-------------------|--------|
 | preamp | 9240 um2 | 618 fF | phase margin 77.3 deg (ff_cold, 5 pF) | signoff run signoff/preamp.toml |
-| postamp | 17303 um2 | 431 fF | phase margin 75.0 deg (ss_cold) | signoff run signoff/postamp.toml |
+| postamp | 17303 um2 | 432 fF | phase margin 75.1 deg (ss_cold) | signoff run signoff/postamp.toml |
 | comparator | 3723 um2 | 111 fF | 0 wrong hit decisions at every corner | signoff run signoff/comparator.toml |
 | trimdac | 9835 um2 | 803 fF | 0 codes below the one before at every corner; code 0 leakage 0.0010 LSB (ff_cold), limit 0.01 | signoff run signoff/trimdac.toml |
 
