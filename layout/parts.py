@@ -182,7 +182,8 @@ class Drawing:
                same contact on top, left for the caller to wire.
         Every column gets licons, an li strip, mcons and an m1 strip over
         the diffusion. Returns the columns' x centres, the diffusion's y
-        range and, for each bar, its li strip box and ends.
+        range, for each bar its li strip box and ends, and the centres of
+        the rail dummies' gate contacts.
         """
         if len(cols) != len(gates) + 1:
             raise ValueError("cols must be one more than gates")
