@@ -291,9 +291,10 @@ share, because the kit's lvt pfets match poorly.
 8 Noise against the budget
 ==========================
 
-The noise bench gave 838 e at tt and 904 e at ss_hot on the schematic
-(signoff run), against the plan's 640 e and 770 e. The row's limit of 1000 e
-is met at every corner with 96 e of margin at ss_hot. The model bench
+The noise bench gives 868 e at tt and 933 e at ss_hot on the schematic
+(make schematic) and 854 e and 921 e on the extracted core (signoff run),
+against the plan's 640 e and 770 e. The row's limit of 1000 e is met at
+every corner with 79 e of margin at ss_hot on the extracted core. The model bench
 (model bench, tt, extracted core) puts the postamp's own noise, referred to
 the input, at about 236 e in quadrature, against 150 e in the plan, and its
 total agrees with the noise bench within 2.3% at every corner (model bench,
