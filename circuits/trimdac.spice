@@ -71,9 +71,9 @@ xcpu    vdd     pgate   vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=20 ad=5.8   as=5
 * ----------------------------------------------------------------------------
 * Off units steer into dump, which a unity-gain OTA holds near the level of
 * tap. Dump must never be vref or vreff, because their filters would carry
-* each code step into the threshold. The on switch of a bit sets its drain
-* line one pfet Vgs above tap or dump, so the line moves by only a few mV
-* when the bit changes over.
+* each code step into the threshold. A bit's on switch carries only its
+* units' few nA, so it holds the drain line within a few mV of tap or dump,
+* and the line moves by the difference of the two when the bit changes over.
 
 * tail of nine divider units, 1.1 uA. The off units push up to 149 nA into
 * dump at code 0, which the pair takes as a split of its tail, so dump moves
