@@ -245,6 +245,18 @@ follower (design notes, section 6.2), and the code step bench gives 0 hits
 and an MSB step of at most 1.09 us at every corner (signoff run,
 extracted core and trim DAC).
 
+2.11 Dump node moved with the code
+----------------------------------
+
+The first dump follower had a tail of two divider units (250 nA). The off
+units push up to 149 nA into dump at code 0 and nothing at code 31, and the
+pair took that current as a split of its tail, so dump sat about 50 mV
+above tap at code 0 and the LSB's drain line swung by 88 mV (trimdac_switch
+deck, schematic, tt). A tail of nine units (1.1 uA) brings the shift to
+about 10 mV, and the extracted trim DAC's lines now swing by 23 to 41 mV
+and dump by 7 to 9 mV over the four corners (signoff run of the trim DAC's
+configuration).
+
 3 Supply rejection
 ==================
 
