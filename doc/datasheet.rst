@@ -56,6 +56,9 @@ Threshold              1 fC below the baseline (vth = baseline - 1 fC x gain)
 Sign-off corners       tt (1.8 V, 27 C), ss with high R and C at 1.62 V and
                        -30 C (ss_cold) and 85 C (ss_hot), ff with low R and C
                        at 1.98 V and -30 C (ff_cold)
+Power-up               hit is valid from 50 us after the supply and the
+                       reference current reach their values, and can pulse
+                       without charge before that
 =====================  ======================================================
 
 4 Performance
@@ -74,11 +77,14 @@ model figures are blank.
 .. include:: datasheet_results.rst
 
 The supply rejection is a stretch row, which the design does not meet. The
-recovery after 4 pC is the shortest delay of a 4 fC pulse from which every
-longer delay gives its hit, found by bisection to 50 ns, with the strip and
-the overload's injection capacitor holding 5 pF together. With 1 uA of
-leakage, a row of the project, it reads 1.10 us at tt, 1.95 us at ss_cold,
-1.90 us at ss_hot and 0.75 us at ff_cold (same signoff run, limit 2.5 us).
+start-up row judges hit from 50 us after the end of supply ramps of 1 and
+100 us, in which the supply and the reference current rise together from
+zero. The recovery after 4 pC is the shortest delay of a 4 fC pulse from
+which every longer delay gives its hit, found by bisection to 50 ns, with
+the strip and the overload's injection capacitor holding 5 pF together. With
+1 uA of leakage, a row of the project, it reads 1.10 us at tt, 1.95 us at
+ss_cold, 1.90 us at ss_hot and 0.75 us at ff_cold (same signoff run, limit
+2.5 us).
 
 The drawn blocks have the following sizes and extracted wiring
 (``signoff run`` of each block's configuration).

@@ -34,8 +34,8 @@ R4    Time walk budgeted at tt only.      major     Comparator adds at most 3.5 
       At ss_hot the shaper alone walks              a 10 mV to a 350 mV overdrive, and    (time_walk), comparator bench
       11 to 13 ns.                                  its hysteresis acts on the release    (delay_walk_ns)
 R5    Power-up acts as an overload and    major     Ramps of 1 and 100 us, 50 us blind    startup bench at every corner
-      a bench that tests hit right after            time, then hit low, no hit for        (startup)
-      the ramp counts a false hit.                  0.5 fC and one hit for 4 fC
+      a bench that tests hit right after            time, then hit low, no hit for        (startup), power-up condition in
+      the ramp counts a false hit.                  0.5 fC and one hit for 4 fC           datasheet section 3
 R6    A per-sample threshold cancelled    major     One vth per corner from the channel   trim bench (trimmed_spread,
       the offsets that trim must absorb.            with mismatch off at mid-code         untrimmed_spread)
 ====  ==================================  ========  ====================================  ======================================

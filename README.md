@@ -27,7 +27,7 @@ The table below gives every row of the specification as printed by `signoff run 
 | Function, every corner | 0 errors | 0 | 0 | yes | extracted core, function |
 | Preamp phase margin, 1 and 5 pF | above 45 deg | 79.9 deg (5 pF) | 77.3 deg (ff_cold, 5 pF) | yes | extracted preamp, preamp_loop |
 | Postamp phase margin | above 45 deg | 81.9 deg | 75.1 deg (ss_cold) | yes | extracted postamp and comparator, postamp_loop |
-| Start-up | 0 errors | 0 | 0 | yes | extracted core, startup |
+| Start-up | 0 errors | 0 | 0 | yes | extracted core, startup, hit judged from 50 us after supply ramps of 1 and 100 us |
 | Model noise against transistors | below 10% | 0.2% | 2.3% (ss_hot) | yes | model from block runs against the extracted core, model |
 | Code step: MSB step settled within half an LSB (project) | below 2.0 us | 0.81 us | 1.09 us (ss_hot) | yes | extracted core and trim DAC, code_step |
 | Code step: hits over the step sequence (project) | 0 | 0 | 0 | yes | extracted core and trim DAC, code_step |
